@@ -1,0 +1,46 @@
+* ----------------------------------------------------------------------
+* linearity.sp    charge gain from 10 fC to 2 pC, best-fit line
+* ----------------------------------------------------------------------
+
+.include cells.spice
+.include part.spice
+.include trim_pins.spice
+
+.control
+set num_threads=1
+save v(xdut.out)
+
+* peak output for each charge, one short run each
+set peaks = ( )
+foreach charge 10 20 50 100 200 500 1000 1500 2000
+  alterparam qcharge = {$charge*1e-15}
+  reset
+  tran 2n 3u
+  meas tran base find v(xdut.out) at=1.9u
+  meas tran peak max v(xdut.out) from=2u to=3u
+  let height = peak - base
+  echo "charge $charge fC: peak $&height V"
+  set peaks = ( $peaks $&height )
+end
+
+* least-squares line through the peaks
+setplot const
+let heights = vector(9)
+let q = vector(9)
+set index = 0
+foreach value $peaks
+  let heights[$index] = $value
+  let index_next = $index + 1
+  set index = "$&index_next"
+end
+compose q values 10 20 50 100 200 500 1000 1500 2000
+let slope = (mean(q*heights) - mean(q)*mean(heights))/(mean(q*q) - mean(q)^2)
+let offset = mean(heights) - slope*mean(q)
+let error = heights - (slope*q + offset)
+let full_scale = slope*2000 + offset
+let inl_pct = 100*vecmax(abs(error))/full_scale
+let gain_mv_per_fc = slope*1000
+print gain_mv_per_fc inl_pct
+.endc
+
+.end

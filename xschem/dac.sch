@@ -1,0 +1,152 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {* ----------------------------------------------------------------------
+* dac.sch    7-bit resistor-string threshold DAC
+* ----------------------------------------------------------------------} -600 -1160 0 0 0.4 0.4 {}
+T {ports} -600 -960 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -560 -900 0 0 {name=p1 lab=code[6:0]}
+C {devices/iopin.sym} -560 -860 0 0 {name=p2 lab=vref}
+C {devices/ipin.sym} -560 -820 0 0 {name=p3 lab=bias_dac_source}
+C {devices/ipin.sym} -560 -780 0 0 {name=p4 lab=bias_dac_sink}
+C {devices/opin.sym} -560 -740 0 0 {name=p5 lab=vth}
+C {devices/iopin.sym} -560 -700 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -560 -660 0 0 {name=p7 lab=vss}
+T {string source, 4:1 from 1 uA} -60 -1020 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=source_diode[3:0] W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} -20 -900 0 0 {name=l1 lab=bias_dac_source}
+C {devices/lab_pin.sym} 20 -930 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 20 -900 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 -870 0 0 {name=l4 lab=bias_dac_source}
+T {four units of 2/20: long L for matching and output resistance;
+L 20 is the longest lvt bin; lvt leaves the bias cell's sink room at ss} -60 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -900 0 0 {name=source_out W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 280 -900 0 0 {name=l5 lab=bias_dac_source}
+C {devices/lab_pin.sym} 320 -930 0 0 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 320 -900 0 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 320 -870 0 0 {name=l8 lab=t[128]}
+T {one unit of 2/20: a quarter of the bias} 240 -800 0 0 0.2 0.2 {}
+T {string sink, 4:1 from 1 uA} -60 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=sink_diode[3:0] W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -20 -500 0 0 {name=l9 lab=bias_dac_sink}
+C {devices/lab_pin.sym} 20 -530 0 0 {name=l10 lab=bias_dac_sink}
+C {devices/lab_pin.sym} 20 -500 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 20 -470 0 0 {name=l12 lab=vss}
+T {four units of 2/20: long L for matching and output resistance;
+the output drain sits near the diode voltage, so no cascode} -60 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=sink_out W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=l13 lab=bias_dac_sink}
+C {devices/lab_pin.sym} 320 -530 0 0 {name=l14 lab=t[0]}
+C {devices/lab_pin.sym} 320 -500 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 320 -470 0 0 {name=l16 lab=vss}
+T {one unit of 2/20: a quarter of the bias} 240 -400 0 0 0.2 0.2 {}
+T {string, tap 50 on vref} 560 -1020 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -900 0 0 {name=segment[127:0] W=1.41 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -930 0 0 {name=l17 lab=t[128:51],vref,t[49:1]}
+C {devices/lab_pin.sym} 600 -870 0 0 {name=l18 lab=t[127:51],vref,t[49:0]}
+C {devices/lab_pin.sym} 580 -900 0 0 {name=l19 lab=vss}
+T {L 1.9 gives 0.18 mV per step at 0.25 uA, tt: 0.70 fC at Cf 3.9 pF;
+each segment its own instance for mismatch} 560 -840 0 0 0.2 0.2 {}
+T {code inverters} -60 -320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=pull_up[6:0] W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l20 lab=code[6:0]}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l23 lab=code_bar[6:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=pull_down[6:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l24 lab=code[6:0]}
+C {devices/lab_pin.sym} 20 -90 0 0 {name=l25 lab=code_bar[6:0]}
+C {devices/lab_pin.sym} 20 -60 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l27 lab=vss}
+T {narrow: static logic, edges need not be fast;
+L 0.5 because L 0.15 leaked near 0.1 uA at ff, 70 C} -60 0 0 0 0.2 0.2 {}
+T {switch tree, bit 0 at the taps} 560 120 0 0 0.3 0.3 {}
+T {Every switch is an lvt 0.5/0.15: small channel charge and capacitance.
+Plain NMOS nearly turned off at ss with vref at 0.80 V, so the tree uses lvt.} 560 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=even1[63:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 0, even inputs; 0.5/0.15 lvt} 740 350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 780 300 0 0 {name=g1e lab=code_bar[0]}
+C {devices/lab_pin.sym} 820 270 0 0 {name=d1e lab=t[126:52:2],vref,t[48:0:2]}
+C {devices/lab_pin.sym} 820 330 0 0 {name=s1e lab=level1[63:0]}
+C {devices/lab_pin.sym} 820 300 0 0 {name=b1e lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=odd1[63:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 0, odd inputs; 0.5/0.15 lvt} 740 550 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 780 500 0 0 {name=g1o lab=code[0]}
+C {devices/lab_pin.sym} 820 470 0 0 {name=d1o lab=t[127:1:2]}
+C {devices/lab_pin.sym} 820 530 0 0 {name=s1o lab=level1[63:0]}
+C {devices/lab_pin.sym} 820 500 0 0 {name=b1o lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 300 0 0 {name=even2[31:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 1, even inputs; 0.5/0.15 lvt} 1040 350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=g2e lab=code_bar[1]}
+C {devices/lab_pin.sym} 1120 270 0 0 {name=d2e lab=level1[62:0:2]}
+C {devices/lab_pin.sym} 1120 330 0 0 {name=s2e lab=level2[31:0]}
+C {devices/lab_pin.sym} 1120 300 0 0 {name=b2e lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 500 0 0 {name=odd2[31:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 1, odd inputs; 0.5/0.15 lvt} 1040 550 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=g2o lab=code[1]}
+C {devices/lab_pin.sym} 1120 470 0 0 {name=d2o lab=level1[63:1:2]}
+C {devices/lab_pin.sym} 1120 530 0 0 {name=s2o lab=level2[31:0]}
+C {devices/lab_pin.sym} 1120 500 0 0 {name=b2o lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=even3[15:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 2, even inputs; 0.5/0.15 lvt} 1340 350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=g3e lab=code_bar[2]}
+C {devices/lab_pin.sym} 1420 270 0 0 {name=d3e lab=level2[30:0:2]}
+C {devices/lab_pin.sym} 1420 330 0 0 {name=s3e lab=level3[15:0]}
+C {devices/lab_pin.sym} 1420 300 0 0 {name=b3e lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 500 0 0 {name=odd3[15:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 2, odd inputs; 0.5/0.15 lvt} 1340 550 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=g3o lab=code[2]}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=d3o lab=level2[31:1:2]}
+C {devices/lab_pin.sym} 1420 530 0 0 {name=s3o lab=level3[15:0]}
+C {devices/lab_pin.sym} 1420 500 0 0 {name=b3o lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 300 0 0 {name=even4[7:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 3, even inputs; 0.5/0.15 lvt} 1640 350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=g4e lab=code_bar[3]}
+C {devices/lab_pin.sym} 1720 270 0 0 {name=d4e lab=level3[14:0:2]}
+C {devices/lab_pin.sym} 1720 330 0 0 {name=s4e lab=level4[7:0]}
+C {devices/lab_pin.sym} 1720 300 0 0 {name=b4e lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 500 0 0 {name=odd4[7:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 3, odd inputs; 0.5/0.15 lvt} 1640 550 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1680 500 0 0 {name=g4o lab=code[3]}
+C {devices/lab_pin.sym} 1720 470 0 0 {name=d4o lab=level3[15:1:2]}
+C {devices/lab_pin.sym} 1720 530 0 0 {name=s4o lab=level4[7:0]}
+C {devices/lab_pin.sym} 1720 500 0 0 {name=b4o lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=even5[3:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 4, even inputs; 0.5/0.15 lvt} 1940 350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=g5e lab=code_bar[4]}
+C {devices/lab_pin.sym} 2020 270 0 0 {name=d5e lab=level4[6:0:2]}
+C {devices/lab_pin.sym} 2020 330 0 0 {name=s5e lab=level5[3:0]}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=b5e lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 500 0 0 {name=odd5[3:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 4, odd inputs; 0.5/0.15 lvt} 1940 550 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=g5o lab=code[4]}
+C {devices/lab_pin.sym} 2020 470 0 0 {name=d5o lab=level4[7:1:2]}
+C {devices/lab_pin.sym} 2020 530 0 0 {name=s5o lab=level5[3:0]}
+C {devices/lab_pin.sym} 2020 500 0 0 {name=b5o lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 300 0 0 {name=even6[1:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 5, even inputs; 0.5/0.15 lvt} 2240 350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2280 300 0 0 {name=g6e lab=code_bar[5]}
+C {devices/lab_pin.sym} 2320 270 0 0 {name=d6e lab=level5[2:0:2]}
+C {devices/lab_pin.sym} 2320 330 0 0 {name=s6e lab=level6[1:0]}
+C {devices/lab_pin.sym} 2320 300 0 0 {name=b6e lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 500 0 0 {name=odd6[1:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 5, odd inputs; 0.5/0.15 lvt} 2240 550 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2280 500 0 0 {name=g6o lab=code[5]}
+C {devices/lab_pin.sym} 2320 470 0 0 {name=d6o lab=level5[3:1:2]}
+C {devices/lab_pin.sym} 2320 530 0 0 {name=s6o lab=level6[1:0]}
+C {devices/lab_pin.sym} 2320 500 0 0 {name=b6o lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=even7 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 6, even inputs; 0.5/0.15 lvt} 2540 350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=g7e lab=code_bar[6]}
+C {devices/lab_pin.sym} 2620 270 0 0 {name=d7e lab=level6[0]}
+C {devices/lab_pin.sym} 2620 330 0 0 {name=s7e lab=vth}
+C {devices/lab_pin.sym} 2620 300 0 0 {name=b7e lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 500 0 0 {name=odd7 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+T {bit 6, odd inputs; 0.5/0.15 lvt} 2540 550 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2580 500 0 0 {name=g7o lab=code[6]}
+C {devices/lab_pin.sym} 2620 470 0 0 {name=d7o lab=level6[1]}
+C {devices/lab_pin.sym} 2620 530 0 0 {name=s7o lab=vth}
+C {devices/lab_pin.sym} 2620 500 0 0 {name=b7o lab=vss}
