@@ -24,9 +24,26 @@ The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subc
 
 ## 2. Results
 
-The next table gives the figures of the signoff configuration `signoff/channel.toml`. All are from schematic simulations (no layout is drawn yet), run by `signoff run signoff/channel.toml` at the corners named; the ENC is an estimate from .noise.
+The next table gives the figures of one run of `signoff run signoff/channel.toml` in `make test` on a clean clone. All are from schematic simulations, since no layout is drawn yet. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low). The ENC is an estimate from .noise.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Corners |
+|---|---|---|---|
+| Threshold after a transistor-level trim, typical | 8 to 12 fC | 9.65 fC (code 63) | tt |
+| Threshold after trim, every corner | 8 to 12 fC | 9.45 to 9.65 fC | tt, ss, ff, ss_cap_low |
+| Threshold after trim, 8 mismatch samples per corner | 8 to 12 fC | 8.95 to 9.95 fC | tt, ss, ff |
+| Threshold at code 64 before trim, mismatch samples | (reported) | 0.05 to 21.95 fC; trimmed codes 49 to 104 | tt, ss, ff |
+| Injector error with the step from the capacitor reference | 0.5 fC (own goal) | within 0.017 fC | tt, ss, ff and samples |
+| Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 0.16% (0.17% with low MIM) | ss, ss_cap_low |
+| ENC, estimate from .noise, 1 kHz to 1 MHz, 5 pF | 1500 e rms | 964 to 1281 e rms | tt, ss, ff, ss_cap_low |
+| Residual 50 us after 2 pC, both leakage signs | 5 fC | 0 fC | tt, ss, ff, ss_cap_low |
+| New discriminator edge from 20 fC after 2 pC | yes | yes | tt, ss, ff, ss_cap_low |
+| Phase margin, Cdet 0 to 10 pF | 55 deg | 66.0 deg or more | tt, ss, ff, ss_cap_low |
+| Start-up from a 10 us ramp, 20 fC hit at 100 us | fires | fires | tt, ss, ff, ss_cap_low |
+| Power at rest | 360 uW | 280 uW (156 uA) | tt |
+| vref | 0.65 to 0.80 V (own goal) | 0.711 to 0.758 V | tt, ss, ff, ss_cap_low |
+| Model agreement, sequencer bench and reset test, flow | see limits | not built yet | |
+
+The stretch rows are missed: the trimmed threshold stays within 9 to 11 fC in all but one sample (8.95 fC at ff), and the ENC is above 900 e rms at every corner. Every figure not yet met or not built is listed in `signoff/pending`.
 
 ## 3. Use
 
