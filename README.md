@@ -32,7 +32,7 @@ The next table gives the figures of one run of `signoff run signoff/channel.toml
 | Threshold after trim, every corner | 8 to 12 fC | 9.45 to 9.65 fC | tt, ss, ff, ss_cap_low |
 | Threshold after trim, 8 mismatch samples per corner | 8 to 12 fC | 8.95 to 9.95 fC | tt, ss, ff |
 | Threshold at code 64 before trim, mismatch samples | (reported) | 0.05 to 21.95 fC; trimmed codes 49 to 104 | tt, ss, ff |
-| Injector error with the step from the capacitor reference | 0.5 fC (own goal) | within 0.017 fC | tt, ss, ff and samples |
+| Injector error with the step from the capacitor reference | 0.5 fC (own goal, nominal runs) | 0 fC nominal, within 0.017 fC in mismatch samples | tt, ss, ff, ss_cap_low and samples |
 | Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 0.16% (0.17% with low MIM) | ss, ss_cap_low |
 | ENC, estimate from .noise, 1 kHz to 1 MHz, 5 pF | 1500 e rms | 964 to 1281 e rms | tt, ss, ff, ss_cap_low |
 | Residual 50 us after 2 pC, both leakage signs | 5 fC | 0 fC | tt, ss, ff, ss_cap_low |

@@ -19,4 +19,4 @@ The plan set a CPU budget for each bench and step of one CI run, for one ngspice
 | flow, layout and extraction | 1 | 10 | not built | | |
 | planted faults | 4 rows at 3 corners | 1 | 1 fault on the stability row at 4 corners | 0.1 in all | 0.1 |
 
-The channel bench is the long pole. Its search through the co-simulated sequencer takes about 2 minutes, because the 20 MHz clock holds the analog steps near 2.5 ns for 70 us, and its 17 threshold runs take about 6 s each. The crossing corner ss_cap_low adds one run of every row without a corner list.
+The channel bench is the long pole. Its search through the co-simulated sequencer takes 1.8 minutes on average, because the 20 MHz clock holds the analog steps near 2.5 ns for 70 us, and its 17 threshold runs take 5.3 s each on average (from the file times of the same run). The crossing corner ss_cap_low adds one run of every row without a corner list.
