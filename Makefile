@@ -89,10 +89,38 @@ test-cosim: $(SEQUENCER)/sequencer_cosim.vvp
 FORCE:
 
 # ----------------------------------------------------------------------
+# layout
+# ----------------------------------------------------------------------
+
+MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := $(BUILD)/layout
+
+.PHONY: layout layout-png
+layout: $(LAYOUT)/csa.gds
+
+# CI builds the layout with everything else: signoff/csa.toml reads it.
+all: layout
+
+# Magic exits with 0 after a Tcl error in a script, so its log is read.
+$(LAYOUT)/csa.gds: layout/csa.tcl | kit
+	@command -v magic >/dev/null || { echo "error: magic is not installed" >&2; exit 1; }
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	@echo "magic layout/csa.tcl > $@"
+	@cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa.tcl < /dev/null > csa.log 2>&1; \
+	  status=$$?; test $$status -eq 0 -a -s csa.gds && ! grep -qiE 'error|invalid command|can.t read|must be at least' csa.log || \
+	  { cat csa.log; rm -f csa.gds; echo "error: layout of csa failed (log in $(LAYOUT)/csa.log)" >&2; exit 1; }
+
+layout-png: doc/csa_layout.png
+
+doc/csa_layout.png: $(LAYOUT)/csa.gds layout/png.py
+	@command -v klayout >/dev/null || { echo "error: klayout is not installed" >&2; exit 1; }
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+# ----------------------------------------------------------------------
 # measurement tests
 # ----------------------------------------------------------------------
 
-.PHONY: test-loop test-figures test signoff
+.PHONY: test-loop test-figures test-records test-recovery-probe test signoff
 test-figures:
 	bash tests/figures_test.sh
 
@@ -108,13 +136,63 @@ test-loop:
 	  grep -qE '^pass = 1' loop_known.log && test $$status -eq 0 || \
 	  { echo "error: return-ratio test failed (log in $(BUILD)/tests/loop_known.log)" >&2; exit 1; }
 
+test-records:
+	bash tests/trim_record_test.sh
+
+test-recovery-probe:
+	bash tests/recovery_probe_test.sh
+
+# ----------------------------------------------------------------------
+# records too long for CI
+# ----------------------------------------------------------------------
+
+.PHONY: trim-record crossings
+
+# Every mismatch sample at tt is trimmed at 27 C and measured at -20 C and
+# 70 C, and the thresholds at the two codes on each side of the trimmed
+# one are scanned. The record keeps samples that fail, and then fails.
+TRIM_RUNS := $(BUILD)/signoff/channel.sim.channel/spec/channel
+trim-record: all
+	CHANNEL_DRIFT=1 CHANNEL_SCAN=2 signoff sim signoff/channel.toml channel --corner tt --samples 8 \
+	  > $(BUILD)/trim_record.log 2>&1 || true
+	{ sed -n '1,/^<!-- table -->/p' doc/trim_record.md; \
+	  python3 benches/trim_record.py $(TRIM_RUNS)/tt_sample_*; status=$$?; \
+	  echo; echo "Made by \`make trim-record\`."; exit $$status; } \
+	  > $(BUILD)/trim_record.md; status=$$?; cp $(BUILD)/trim_record.md doc/trim_record.md; exit $$status
+
+# Each block's shortest bench at the crossing corners: the amplifier's
+# own bench, the discriminator's, the DAC's, start-up for the bias and
+# the injection for the switch. Benches run side by side, corners one
+# after another, since a bench's run folder is shared by its corners.
+CROSSING_CORNERS := ss_cap_low ff_low_supply ff_passives_high ss_high_supply
+CROSSING_BENCHES := disc dac startup injection
+CROSSINGS        := $(BUILD)/crossings
+crossings: all
+	@mkdir -p $(CROSSINGS)
+	cat signoff/channel.toml benches/crossings.toml > $(CROSSINGS)/channel.toml
+	printf '\n[[bench]]\nname = "injection"\ndeck = "benches/injection.sp"\n' >> $(CROSSINGS)/channel.toml
+	{ cat signoff/csa.toml benches/crossings.toml; sed -n '/^\[\[corner\]\]/,/^cap/p' signoff/channel.toml; } \
+	  > $(CROSSINGS)/csa.toml
+	@rm -f $(CROSSINGS)/*.out
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS)/channel.toml $$bench --corner $$corner > $(CROSSINGS)/$$corner.$$bench.out 2>&1 & \
+	  done; \
+	  signoff sim $(CROSSINGS)/csa.toml csa --corner $$corner > $(CROSSINGS)/$$corner.csa.out 2>&1; wait; \
+	done
+	cat $(CROSSINGS)/*.out > $(CROSSINGS)/output.txt
+	{ sed -n '1,/^<!-- table -->/p' doc/crossings.md; \
+	  python3 benches/crossing_table.py $(CROSSINGS)/output.txt; status=$$?; \
+	  echo; echo "Made by \`make crossings\`."; exit $$status; } \
+	  > $(CROSSINGS)/crossings.md; status=$$?; cp $(CROSSINGS)/crossings.md doc/crossings.md; exit $$status
+
 # ----------------------------------------------------------------------
 # everything CI runs
 # ----------------------------------------------------------------------
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all test-sequencer test-cosim test-loop test-figures signoff
+test: all test-sequencer test-cosim test-loop test-figures test-records test-recovery-probe signoff
 
 signoff: all
 	@command -v signoff >/dev/null || { echo "error: the signoff command is not installed" >&2; exit 1; }

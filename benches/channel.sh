@@ -3,11 +3,15 @@
 # channel.sh    tester trim through the sequencer, then the threshold
 # ----------------------------------------------------------------------
 #
-# The co-simulated sequencer runs one analysis per ngspice process, so
-# the tester's program is a chain of runs of one circuit: read the
-# capacitor reference, search with one vote per step, then bisect the
-# detector charge at the trimmed code and at code 64. With the same seed
-# each run draws the same part.
+# The tester's program as three ngspice processes on one circuit: read
+# the capacitor reference, search with one vote per step through the
+# co-simulated sequencer, then bisect the detector charge at the trimmed
+# code and at its neighbour with the sequencer idle. With the same seed
+# each process draws the same part, which the last one checks.
+#
+# CHANNEL_DRIFT=1 adds the thresholds of the 27 C trim at -20 C and 70 C,
+# which run by default on the nominal part at tt alone. CHANNEL_SCAN=N
+# adds the thresholds of the N codes on each side of the trimmed one.
 set -euo pipefail
 
 root=$(pwd)
@@ -22,18 +26,20 @@ source "$root/benches/figures.sh"
 ln -sf "$vvp" "$work/sequencer.vvp"
 sed -e 's|\$ROOT/build/sequencer/sequencer_cosim.vvp|./sequencer.vvp|' \
   "$root/spice/sequencer_cosim.spice" > "$work/sequencer_cosim.spice"
-sed -e "s|\.\./spice/sequencer_cosim.spice|$work/sequencer_cosim.spice|" \
-  -e "s|^\.include part.spice|.include $root/benches/part.spice|" \
-  "$root/benches/channel_fixture.spice" > "$work/fixture.spice"
+sed -e "s|^\.include \.\./spice/sequencer_cosim.spice|.include $work/sequencer_cosim.spice|" \
+  "$root/benches/channel_search.spice" > "$work/search_fixture.spice"
+grep -q "^\.include $work/sequencer_cosim.spice" "$work/search_fixture.spice" ||
+  { echo "error: channel_search.spice no longer includes the sequencer" >&2; exit 1; }
 
-# run NAME PARAMETERS CONTROL: one ngspice process on the fixture
+# run NAME PARAMETERS SEQUENCER CONTROL: one ngspice process
 run() {
-  local name=$1 parameters=$2 control=$3
+  local name=$1 parameters=$2 sequencer=$3 control=$4
   {
     echo "* channel bench, $name"
     echo ".include $header"
     echo ".include $netlist"
-    echo ".include $work/fixture.spice"
+    echo ".include $root/benches/channel_fixture.spice"
+    echo ".include $sequencer"
     echo ".param $parameters"
     echo ".option klu method=gear"
     echo ".control"
@@ -45,85 +51,200 @@ run() {
   (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) ||
     { echo "error: ngspice failed in $name; see $work/$name.log" >&2; exit 1; }
   check_log "$work/$name.log"
+  if grep -q 'time reversal' "$work/$name.log"; then
+    echo "error: the co-simulation stepped back in time in $name; see $work/$name.log" >&2
+    exit 1
+  fi
 }
 
 # Transients use gear integration, which does not ring on the
-# monostable's logic. The search's steps follow the sequencer clock; the
-# threshold runs hold their steps to 5 ns.
+# monostable's logic.
 
-# capacitor reference, read as the tester's meter reads it
-run reference "trim=64" "
+# ----------------------------------------------------------------------
+# Capacitor reference, read as the tester's meter reads it
+# ----------------------------------------------------------------------
+
+run reference "trim=64" "$root/benches/channel_idle.spice" "
 ac lin 1 100k 100k
 let cinj_measured_ff = abs(imag(i(vammeter)))/(2*pi*100e3)/20*1e15
-let cinj_true_ff = @c.xdut.xcsa.xcinj.c1[capacitance]*1e15
-print cinj_measured_ff cinj_true_ff"
+print cinj_measured_ff"
 measured=$(figure cinj_measured_ff "$work/reference.log")
-true_ff=$(figure cinj_true_ff "$work/reference.log")
 step=$(calc "10/$measured")
 echo "cinj_measured_ff = $measured"
 echo "inj_step_v = $step"
-error=$(awk "BEGIN { printf \"%.4f\", $true_ff*$step - 10 }")
-echo "inj_error_fc = $error"
-echo "inj_error_abs_fc = ${error#-}"
 
-# search, one vote per step
-run search "trim=64 search=1 inj_step=$step" "
-save v(xdut.out) v(strobe) v(done) v(vdd) v(result6) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)
-tran 10n 70u
+# ----------------------------------------------------------------------
+# A 10 fC detector pulse, then the search with one vote per step
+# ----------------------------------------------------------------------
+
+# The injector's error is measured as charge: the output step of the
+# first injection against that of a 10 fC detector pulse at 0.5 us,
+# before the search starts, so that the switch's own charge and the
+# plate's coupling count. The baseline and the DAC's distance above it at
+# code 64 are read before that pulse.
+run search "trim=64 inj_step=$step qcharge=10f tcharge=0.5u" "$work/search_fixture.spice" "
+save v(xdut.out) v(xdut.xcore.vth) v(strobe) v(done) v(vdd) v(result6) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)
+tran 10n 47.5u 0 10n
 let high = v(vdd)[0]/2
-meas tran done_v find v(done) at=69.9u
-meas tran baseline find v(xdut.out) at=1.9u
+meas tran done_v find v(done) at=47.4u
+meas tran baseline find v(xdut.out) at=0.45u
+meas tran vth_code64 find v(xdut.xcore.vth) at=0.45u
+let above_baseline_v = vth_code64 - baseline
 let code_trim = 0
 foreach bit 6 5 4 3 2 1 0
-  meas tran result_v find v(result\$bit) at=69.9u
+  meas tran result_v find v(result\$bit) at=47.4u
   let code_trim = code_trim + (result_v gt high)*2^\$bit
 end
-set distance = 0
+let distance = 0
 foreach strobe 1 2 3 4 5 6 7
   meas tran strobe_t when v(strobe)=\$&high rise=\$strobe
   let before_t = strobe_t - 20n
   meas tran before_v find v(xdut.out) at=\$&before_t
   let offset_now = abs(before_v - baseline)
-  let larger = (\$distance + offset_now + abs(\$distance - offset_now))/2
-  set distance = \"\$&larger\"
+  let distance = (distance + offset_now + abs(distance - offset_now))/2
 end
-let baseline_distance_uv = \$distance*1e6
+meas tran first_t when v(strobe)=\$&high rise=1
+let first_before_t = first_t - 20n
+let first_after_t = first_t + 400n
+meas tran injection_base find v(xdut.out) at=\$&first_before_t
+meas tran injection_peak max v(xdut.out) from=\$&first_t to=\$&first_after_t
+meas tran detector_peak max v(xdut.out) from=0.5u to=0.9u
+let injected_fc = 10*(injection_peak - injection_base)/(detector_peak - baseline)
+let baseline_distance_uv = distance*1e6
 let search_done = done_v gt high
-print search_done code_trim baseline_distance_uv"
+print search_done code_trim baseline_distance_uv injected_fc above_baseline_v"
 [ "$(figure search_done "$work/search.log")" = 1 ] ||
   { echo "error: the search did not finish; see $work/search.log" >&2; exit 1; }
 code=$(figure code_trim "$work/search.log")
 code=$(calc "int($code + 0.5)")
 distance=$(figure baseline_distance_uv "$work/search.log")
+injected=$(figure injected_fc "$work/search.log")
+above64=$(figure above_baseline_v "$work/search.log")
+error=$(calc "$injected - 10")
 echo "code_trim = $code"
 echo "baseline_distance_uv = $distance"
+echo "inj_error_fc = $error"
+echo "inj_error_abs_fc = ${error#-}"
 
-# threshold LABEL CODE HIGH STEPS: bisection on the detector charge in fC.
-# The idle sequencer passes the trim pins straight to the code, so its
-# clock is stopped here, which saves the analog steps at its edges. A
-# comparator already high before the pulse counts as fired, so a code
-# whose threshold lies below the baseline bisects towards 0 fC.
-threshold() {
-  local label=$1 code=$2 low=0 high=$3 steps=$4 middle fired index
-  for ((index = 1; index <= steps; index++)); do
-    middle=$(calc "($low + $high)/2")
-    run "$label-$index" "trim=$code inj_step=$step qcharge=${middle}f clock_period=1" "
-save v(hit) v(level) v(vdd)
-tran 10n 4u 0 5n
-meas tran hit_max max v(hit) from=2u to=4u
-meas tran level_before find v(level) at=1.99u
-let fired = ((hit_max gt v(vdd)[0]/2) + (level_before gt v(vdd)[0]/2)) gt 0
-let cinj_true_ff = @c.xdut.xcsa.xcinj.c1[capacitance]*1e15
-print fired cinj_true_ff"
-    fired=$(figure fired "$work/$label-$index.log")
-    [ "$(figure cinj_true_ff "$work/$label-$index.log")" = "$true_ff" ] ||
-      { echo "error: $label-$index drew another part than the reference run" >&2; exit 1; }
-    if [ "$fired" = 1 ]; then high=$middle; else low=$middle; fi
-  done
-  calc "($low + $high)/2"
+# ----------------------------------------------------------------------
+# Thresholds for detector pulses, the sequencer idle
+# ----------------------------------------------------------------------
+
+# bisection LABEL CODE LOW HIGH STEPS TEMPERATURE: control lines that
+# bisect the detector charge in fC between LOW and HIGH and print
+# LABEL_fc and LABEL_above_v, the DAC's distance above the baseline. A
+# hit counts within 1 us of the pulse, as in the sequencer's vote, and a
+# comparator already high before the pulse counts as fired. A result at
+# either end of the range is refused, since the threshold may lie beyond.
+bisection() {
+  local label=$1 code=$2 low=$3 high=$4 steps=$5 temperature=$6
+  cat <<EOF
+alterparam trim = $code
+setplot const
+let low = $low
+let high = $high
+let index = 0
+let charge = 0
+let above = 0
+while const.index lt $steps
+  let const.charge = 0.5e-15*(const.low + const.high)
+  alterparam qcharge = \$&const.charge
+  reset
+  option temp=$temperature
+  save v(hit) v(level) v(vdd) v(xdut.out) v(xdut.xcore.vth)
+  tran 10n 1.5u 0 5n
+  meas tran hit_max max v(hit) from=0.5u to=1.5u
+  meas tran level_before find v(level) at=0.49u
+  meas tran vth_before find v(xdut.xcore.vth) at=0.49u
+  meas tran out_before find v(xdut.out) at=0.49u
+  let const.above = vth_before - out_before
+  let fired = ((hit_max gt v(vdd)[0]/2) + (level_before gt v(vdd)[0]/2)) gt 0
+  if fired
+    let const.high = 0.5*(const.low + const.high)
+  else
+    let const.low = 0.5*(const.low + const.high)
+  end
+  let const.index = const.index + 1
+  destroy
+end
+if (const.low eq $low) or (const.high eq $high)
+  echo "error: the threshold at code $code lies outside $low to $high fC"
+  quit 1
+end
+let ${label}_fc = 0.5*(const.low + const.high)
+let ${label}_above_v = const.above
+print ${label}_fc ${label}_above_v
+EOF
 }
 
-trimmed=$(threshold trimmed "$code" 25.6 8)
-nominal=$(threshold nominal 64 51.2 9)
+# The search keeps the largest code whose threshold lies below the test
+# charge, so the trimmed code's threshold sits in the last step below
+# 10 fC and its neighbour's in the first step above.
+neighbour=$((code < 127 ? code + 1 : code - 1))
+control="alterparam trim = 64
+reset
+save v(xdut.out) v(xdut.xcore.vth)
+tran 10n 0.5u 0 5n
+meas tran vth_before find v(xdut.xcore.vth) at=0.49u
+meas tran out_before find v(xdut.out) at=0.49u
+let idle_above_v = vth_before - out_before
+print idle_above_v
+destroy
+$(bisection trimmed "$code" 7.6 10.4 6 "$SIGNOFF_TEMP")
+$(bisection neighbour "$neighbour" 8.8 12.4 6 "$SIGNOFF_TEMP")"
+
+# drift of the 27 C trim, on the nominal part at tt
+nominal=0
+grep -q '^\.param MC_MM_SWITCH=0' "$header" && nominal=1
+drift=0
+if [ "${CHANNEL_DRIFT:-0}" = 1 ] || { [ "${SIGNOFF_CORNER:-}" = tt ] && [ $nominal = 1 ]; }; then
+  [ "${SIGNOFF_TEMP:-}" = 27 ] || { echo "error: the drift needs a 27 C trim" >&2; exit 1; }
+  drift=1
+  control="$control
+$(bisection cold "$code" 2 18 8 -20)
+$(bisection hot "$code" 2 18 8 70)"
+fi
+
+# codes around the trimmed one
+scan=${CHANNEL_SCAN:-0}
+for ((offset = -scan; offset <= scan; offset++)); do
+  probe=$((code + offset))
+  [ $offset -ne 0 ] && [ $probe -ge 0 ] && [ $probe -le 127 ] || continue
+  control="$control
+$(bisection "scan_code$probe" "$probe" 0.2 25.8 9 "$SIGNOFF_TEMP")"
+done
+
+run thresholds "trim=64 inj_step=$step qcharge=0 tcharge=0.5u" "$root/benches/channel_idle.spice" "$control"
+
+trimmed=$(figure trimmed_fc "$work/thresholds.log")
+trimmed_v=$(figure trimmed_above_v "$work/thresholds.log")
+next=$(figure neighbour_fc "$work/thresholds.log")
+next_v=$(figure neighbour_above_v "$work/thresholds.log")
 echo "threshold_fc = $trimmed"
-echo "threshold_code64_fc = $nominal"
+echo "threshold_neighbour_fc = $next"
+
+# the idle runs must have drawn the part of the search
+idle64=$(figure idle_above_v "$work/thresholds.log")
+[ "$(calc "($idle64 - $above64)^2 < (10e-6)^2")" = 1 ] ||
+  { echo "error: code 64 sits $idle64 V above the baseline in the idle runs, $above64 V in the search" >&2; exit 1; }
+
+# Step near threshold, and the untrimmed threshold extrapolated from it:
+# the DAC's distance above the baseline at code 64 over the charge gain
+# that the two thresholds give, signed.
+step_fc=$(calc "($next - $trimmed)*($neighbour - $code)")
+gain_v_per_fc=$(calc "($next_v - $trimmed_v)/($next - $trimmed)")
+echo "step_near_threshold_fc = $step_fc"
+echo "threshold_untrimmed_fc = $(calc "$trimmed + ($above64 - $trimmed_v)/$gain_v_per_fc")"
+
+if [ $drift = 1 ]; then
+  cold=$(figure cold_fc "$work/thresholds.log")
+  hot=$(figure hot_fc "$work/thresholds.log")
+  echo "threshold_cold_fc = $cold"
+  echo "threshold_hot_fc = $hot"
+  echo "drift_fc = $(calc "(($cold - $trimmed)^2 > ($hot - $trimmed)^2) ? $cold - $trimmed : $hot - $trimmed")"
+fi
+for ((offset = -scan; offset <= scan; offset++)); do
+  probe=$((code + offset))
+  [ $offset -ne 0 ] && [ $probe -ge 0 ] && [ $probe -le 127 ] || continue
+  echo "scan_code${probe}_fc = $(figure "scan_code${probe}_fc" "$work/thresholds.log")"
+done

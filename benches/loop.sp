@@ -2,37 +2,40 @@
 * loop.sp    amplifier loop gain by Tian's method, DC loop closed
 * ----------------------------------------------------------------------
 
-* The channel's wiring with a probe between the amplifier output and its
-* feedback return (fb), which the channel ties together. The probe is a
+* The channel's own core, with the probe between the amplifier output and
+* the feedback return (fb) that the channel ties to it. The probe is a
 * 0 V source and a 0 A current source, so the operating point is the
 * channel's own.
 
 .include cells.spice
+.include ../spice/channel.spice
+.include trim_pins.spice
 
 .param cdet=5p
 
+* supply and detector
 vsupply vdd 0 {vdd}
 cdetector input 0 {cdet}
 ileakage input 0 1n
-vinject_high inject_high 0 0.8
-vinject_low inject_low 0 0.6
-vstrobe strobe 0 0
-vcode6 code6 0 {vdd}
-vcode5 code5 0 0
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+
+* tester pins as in the other benches
+vinject_high inject_high_drive 0 0.8
+vinject_low inject_low_drive 0 0.6
+rinject_high inject_high_drive inject_high 100
+rinject_low inject_low_drive inject_low 100
+rcode6 code_drive6 code6 1k
+rcode5 code_drive5 code5 1k
+rcode4 code_drive4 code4 1k
+rcode3 code_drive3 code3 1k
+rcode2 code_drive2 code2 1k
+rcode1 code_drive1 code1 1k
+rcode0 code_drive0 code0 1k
+rstrobe strobe_drive strobe 1k
 clevel level 0 5f
 chit hit 0 5f
 
-xcsa  input out fb vref plate bias_amp bias_reset vdd 0 csa
-xinj  strobe inject_high inject_low plate vdd 0 inj_switch
-xdac  code6 code5 code4 code3 code2 code1 code0 vref bias_dac_source bias_dac_sink
-+ vth vdd 0 dac
-xdisc out vth bias_disc level hit vdd 0 disc
-xbias vref bias_amp bias_reset bias_disc bias_dac_source bias_dac_sink vdd 0 bias
+xdut input level hit code6 code5 code4 code3 code2 code1 code0 strobe
++ inject_high inject_low out fb vdd 0 channel_core
 
 * probe
 vprobe out fb dc 0 ac 0

@@ -41,4 +41,4 @@ xdut input level hit code6 code5 code4 code3 code2 code1 code0 strobe
 
 * The monostable's NOR latch and its RC loop also balance at mid-supply,
 * and a noiseless operating point can stop there. It starts at rest.
-.ic v(xdut.xdisc.pulse)=0
+.ic v(xdut.xcore.xdisc.pulse)=0

@@ -22,11 +22,11 @@ vstrobe strobe_drive 0 0
 
 .control
 set num_threads=1
-save v(vdd) v(hit) v(level) v(xdut.out) v(xdut.vref) v(xdut.vth)
+save v(vdd) v(hit) v(level) v(xdut.out) v(xdut.xcore.vref) v(xdut.xcore.vth)
 tran 20n 104u 0 5n uic
 meas tran level_before max v(level) from=95u to=99.9u
 meas tran hit_after max v(hit) from=100u to=103u
-meas tran vref_v find v(xdut.vref) at=99u
+meas tran vref_v find v(xdut.xcore.vref) at=99u
 let hit = (level_before lt v(vdd)[length(v(vdd))-1]/2) * (hit_after gt v(vdd)[length(v(vdd))-1]/2)
 print vref_v level_before hit_after hit
 .endc

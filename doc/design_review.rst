@@ -2,51 +2,226 @@
 Design review of the channel
 =============================
 
-The plan was reviewed twice before it was built. The first review's ten
-findings and their covering runs are tabulated in design-review.md. The
-second review worked three more cases through the plan; each held for the
-plan as written, and each is now covered by a row or goal of
-``signoff/channel.toml``. Figures are from schematic runs.
+The plan was reviewed before any circuit was drawn (R1 to R10), three more
+cases were then worked through it (C1 to C3), and the first built channel
+was reviewed from its netlists, benches and waveforms together with the
+revised plan (R11 to R22). The next table gives, for each finding, the
+failing case, its severity, the fix or the reason for none, and the bench,
+figure or test that covers it with its state. No limit was eased. Figures
+name the run that made them in the results table of the README; "extracted"
+means that the amplifier core was simulated from its extracted layout and
+the other blocks from their schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 8 40 28
+   :widths: 6 26 8 28 22 10
 
-   * - Failing case
+   * - Case
+     - Failing case
      - Severity
      - Fix, or reason for none
-     - Test or run
-   * - A 2 pC hit at ss, -20 C and 1.71 V with low MIM capacitance asks
-       for more output swing than the plan's cascode allowed (about
-       1.44 V against 1.40 V).
+     - Covering test or run
+     - State
+   * - R1
+     - Plain PMOS reset and replica put the replica's gate below vss at
+       ss, -20 C; the reset current is lost and the channel never
+       settles.
      - Serious
-     - Cf is 80 units (3.9 pF at tt) and the DAC step 0.18 mV, which keeps
-       0.70 fC per step. The top mirror is a self-biased wide-swing
-       cascode of lvt devices. At the crossing the output reaches
-       1.338 V with an integral error of 0.17%; a run with 70 units gave
-       1.417 V and 0.17%, so this output stage would not have clipped
-       either.
-     - Row ``linearity_cap_low`` at the corner ``ss_cap_low`` (ss,
-       1.71 V, -20 C, res and cap low); rows without a corner list also
-       run there.
-   * - The tester cannot measure the 50 fF injector through the inject
-       pins, which add the switch junctions and the plate's parasitics.
+     - lvt PMOS for Mrst, Mrep and both input pairs, vref near 0.73 V,
+       Cf 3.9 pF, the reset's well on fb.
+     - Recovery bench at every corner, both leakage signs: goals on
+       ``reset_gate``, ``sink_headroom``, ``tail_headroom``,
+       ``rest_offset`` and ``discharge_current``.
+     - STATE_R1
+   * - R2
+     - A trial threshold below the baseline leaves the comparator high,
+       and the search walks to the wrong end of the code range.
      - Serious
-     - Cell ``cinj_ref``: 20 units of the same MIM array between two pads.
-       The tester reads it with a 100 kHz capacitance meter and sets the
-       step to 10 fC divided by a twentieth of it, so each sample's own
-       Cinj mismatch stays in the trim. The open twin of the reference,
-       for subtracting pad and wiring capacitance, belongs to the layout.
-     - Channel bench: ``inj_error_fc`` with goal 0.5 fC at every corner
-       and mismatch sample.
-   * - The NOR-and-inverter monostable lifts its timing node to nearly
+     - The discriminator brings out ``level``; a vote fires when level
+       is high as the strobe rises or a hit comes within the strobe's
+       window.
+     - ``make test-sequencer`` (true codes 0, 47, 48, 56, 63, 64, 79, 80,
+       100, 127); ``make r2-scan``, a transistor-level trim of a sample
+       whose untrimmed code is under 64 against a scan of the thresholds
+       at the codes around it (section 3 of the trim record).
+     - STATE_R2
+   * - R3
+     - The strobe's return step and the injector's corner spread exceed
+       the trim error budget at ss.
+     - Serious
+     - The strobe returns 1 us after its leading edge; the tester sets
+       the step from the capacitor reference ``cinj_ref``.
+     - Channel bench: goals ``strobe_return`` (20 uV) and
+       ``injector_error`` (0.5 fC) at every corner.
+     - STATE_R3
+   * - R4
+     - vref and the folding sinks add flicker noise above the ENC
+       limit.
+     - Serious
+     - Device areas from the noise table; vref a resistor-fed NMOS diode
+       at its zero-temperature-coefficient current.
+     - Noise bench at every corner with each device's share; row
+       ``enc``.
+     - STATE_R4
+   * - R5
+     - A plain diode vref drifts out of its window at -20 or 70 C.
+     - Minor
+     - vref at the NMOS zero-temperature-coefficient point.
+     - Start-up bench: goals ``vref_low`` and ``vref_high`` at every
+       corner; the crossings record.
+     - STATE_R5
+   * - R6
+     - A folding pole at twice the crossover leaves under 60 degrees.
+     - Minor
+     - Folding pole at three times the crossover.
+     - Loop bench on the channel's own core, Cdet 0 to 10 pF, row
+       ``stability``; ``csa_stability`` in the amplifier's own
+       configuration.
+     - STATE_R6
+   * - R7
+     - The comparator sits high after power-up while the input charges.
+     - Minor
+     - The start-up hit comes at 100 us; the sequencer is held in reset
+       until the bias settles.
+     - Start-up bench, row ``startup``.
+     - STATE_R7
+   * - R8
+     - Model-agreement codes near the baseline compare nothing.
+     - Minor
+     - Codes 56 to 120.
+     - Model bench.
+     - Not built yet; listed in ``signoff/pending``.
+   * - R9
+     - The time table left out the build, the flow and the faults.
+     - Minor
+     - Every step is timed on a clean clone.
+     - The simulation-time record.
+     - STATE_R9
+   * - R10
+     - Figures disagreed between sections of the plan.
+     - Minor
+     - One set of figures, from one run.
+     - The README's results table.
+     - Met.
+   * - C1
+     - A 2 pC hit at ss, -20 C, 1.71 V with low MIM capacitance asks for
+       more output swing than the plan's cascode allowed.
+     - Serious
+     - Cf 80 units (3.9 pF) and a wide-swing lvt top mirror.
+     - Row ``linearity_cap_low`` at the corner ``ss_cap_low``.
+     - STATE_C1
+   * - C2
+     - The tester cannot measure the 50 fF injector through the inject
+       pins.
+     - Serious
+     - ``cinj_ref``, 20 units of the same MIM, read at 100 kHz; the step
+       is 10 fC over a twentieth of it.
+     - Channel bench: ``inj_error_abs_fc`` with the goal
+       ``injector_error``.
+     - STATE_C2
+   * - C3
+     - The NOR-and-inverter monostable lifts its timing node to nearly
        twice the supply after a long level pulse.
      - Serious
-     - The monostable is a flip-flop clocked by level, whose output drives
-       a res_high_po chain into a grounded MIM capacitor; two thresholds
-       on that node set and release a latch that clears the flip-flop,
-       and an NMOS empties the capacitor between pulses. No node is
-       coupled through a capacitor.
-     - Discriminator bench: ``timing_peak_v``, the highest voltage on the
-       timing node and on every inner gate after a 2 pC-like hit, with a
-       goal of 2.09 V (0.2 V above the highest supply).
+     - No node is coupled through a capacitor; the timing node charges
+       through res_high_po into a grounded MIM.
+     - Discriminator bench, goal ``monostable_peak`` (2.09 V).
+     - STATE_C3
+   * - R11
+     - The channel counts one particle twice: the one-shot fires again
+       on the trailing edge of level (12 fC, 100 fC and 2 pC at ff,
+       2 pC at tt).
+     - Serious
+     - FIX_R11
+     - Hit-count bench on the whole channel at every corner: rows
+       ``hits_*`` (exactly one hit for 12 fC to 2 pC, none for no
+       charge) and the pulse-pair resolution; ``hit_count`` in the
+       discriminator bench.
+     - STATE_R11
+   * - R12
+     - The spread before trim is clipped at 0 fC by the bisection.
+     - Serious
+     - The threshold at code 64 is reported signed: the DAC's distance
+       above the baseline at code 64 over the charge gain that the
+       thresholds at the trimmed code and its neighbour give.
+     - Channel bench: ``threshold_code64_fc`` in every run, with its
+       range over the mismatch samples.
+     - STATE_R12
+   * - R13
+     - The DAC step follows absolute temperature, so a 27 C trim drifts
+       out of the window on channels that trim far from the tap.
+     - Serious
+     - FIX_R13
+     - DAC bench: ``step_drift_pct`` at every corner; channel bench:
+       thresholds of the 27 C trim at -20 C and 70 C on the nominal part
+       at tt; ``make drift-samples`` on every mismatch sample (the trim
+       record).
+     - STATE_R13
+   * - R14
+     - A series filter on the amplifier's vref pin breaks start-up and
+       decorrelates vref from the DAC's tap.
+     - Serious
+     - No series filter; the noise bench prints the ENC at out and at
+       out minus vth.
+     - Noise bench, ``enc_e`` and ``enc_decision_e``; start-up bench.
+     - STATE_R14
+   * - R15
+     - A model of a charge step and an offset misses terms that grow with
+       the threshold.
+     - Serious
+     - The model carries the pulse shape and the discriminator's
+       threshold against amplitude.
+     - Model bench at codes 56, 72, 88, 104 and 120.
+     - Not built yet; listed in ``signoff/pending``.
+   * - R16
+     - Coupling from the plate's route to the input adds charge that the
+       capacitor reference cannot see.
+     - Serious
+     - The plate leaves the array on metal 2 under the fb bottom plates;
+       the injector's error is measured as charge.
+     - Channel bench on the extracted core: ``inj_error_fc``, the first
+       injection's output step against that of a 10 fC detector pulse.
+     - STATE_R16
+   * - R17
+     - A re-arm delay longer than the code-to-strobe time loses votes.
+     - Minor
+     - FIX_R17
+     - Discriminator bench ``rearm_ns``; the co-simulated trim.
+     - STATE_R17
+   * - R18
+     - Schematics carry no wire loads.
+     - Minor
+     - One file of estimated wire capacitances between the blocks, and
+       the DAC's long inner nets in its schematic; the drawn core uses its
+       extraction.
+     - Every channel row.
+     - STATE_R18
+   * - R19
+     - The loop bench kept its own copy of the channel's wiring.
+     - Minor
+     - The channel is the core ``channel_core`` with its feedback return
+       tied; the loop bench opens that tie with its probe.
+     - Loop bench, row ``stability``.
+     - Met.
+   * - R20
+     - The DAC bench ran in no configuration.
+     - Minor
+     - It runs at every corner and in the mismatch run.
+     - DAC bench: ``min_step_uv`` above zero in every sample.
+     - STATE_R20
+   * - R21
+     - CI time depends on the machine (14.2 and 41 minutes).
+     - Minor
+     - The co-simulated search uses a 5 us slot, and the threshold runs
+       share one ngspice process.
+     - A timed clean-clone CI, in the simulation-time record.
+     - STATE_R21
+   * - R22
+     - One code step is worth 0.8 to 1.1 fC near 10 fC, and the search's
+       error is one-sided.
+     - Minor
+     - The channel bench measures the step near threshold; centring the
+       error is stretch work.
+     - Channel bench ``step_near_threshold_fc``; stretch row
+       ``trim_mismatch_stretch``.
+     - STATE_R22

@@ -17,12 +17,16 @@
 //                                   17    0             code[0]
 //
 // VOTES is 1 for transistor-level runs; iverilog -P sequencer_cosim.VOTES=N
-// overrides it.
+// overrides it. The slot is 6.5 us here against the product's 10 us, to
+// shorten the transistor-level search: the strobe still returns 1 us
+// after its leading edge, and the output settles back to within 20 uV of
+// its baseline before the next one at ss.
 
 `timescale 1ns / 1ps
 
 module sequencer_cosim #(
-  parameter int VOTES = 1
+  parameter int VOTES         = 1,
+  parameter int PERIOD_CYCLES = 130
 ) (
   input  logic [11:0] inputs,
   output logic [16:0] outputs
@@ -31,7 +35,10 @@ module sequencer_cosim #(
   logic [6:0] code, result;
   logic       strobe, busy, done;
 
-  sequencer #(.VOTES(VOTES)) core (
+  sequencer #(
+    .VOTES         (VOTES),
+    .PERIOD_CYCLES (PERIOD_CYCLES)
+  ) core (
     .clk    (inputs[0]),
     .rst_n  (inputs[1]),
     .start  (inputs[2]),

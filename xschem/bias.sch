@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 680 390 0 1 {name=l_MOD_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 360 0 1 {name=l_MOD_B sig_type=std_logic lab=vss}
 T {5 uA drawn from the discriminator} 600 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 360 0 0 {name=MOS
-W=4
+W=3.2
 L=1
 nf=1
 mult=1
@@ -268,7 +268,8 @@ C {devices/lab_pin.sym} 940 330 0 1 {name=l_MOS_D sig_type=std_logic lab=bias_da
 C {devices/lab_pin.sym} 900 360 0 0 {name=l_MOS_G sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 940 390 0 1 {name=l_MOS_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 360 0 1 {name=l_MOS_B sig_type=std_logic lab=vss}
-T {1 uA drawn from the DAC source mirror} 860 410 0 0 0.2 0.2 {}
+T {0.73 uA drawn from the DAC's reference node: its rise with
+temperature cancels the fall of vref in the DAC step} 860 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 360 0 0 {name=MOR
 W=1.2
 L=4
@@ -289,8 +290,8 @@ C {devices/lab_pin.sym} 1200 390 0 1 {name=l_MOR_D sig_type=std_logic lab=bias_r
 C {devices/lab_pin.sym} 1200 360 0 1 {name=l_MOR_B sig_type=std_logic lab=vdd}
 T {1.5 uA into the replica sink diode} 1120 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 360 0 0 {name=MOK
-W=0.8
-L=4
+W=0.42
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,4 +307,5 @@ C {devices/lab_pin.sym} 1460 330 0 1 {name=l_MOK_S sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 360 0 0 {name=l_MOK_G sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1460 390 0 1 {name=l_MOK_D sig_type=std_logic lab=bias_dac_sink}
 C {devices/lab_pin.sym} 1460 360 0 1 {name=l_MOK_B sig_type=std_logic lab=vdd}
-T {1 uA into the DAC sink diode} 1380 410 0 0 0.2 0.2 {}
+T {0.26 uA into the DAC amplifier's tail diode;
+narrowest W, so L 8 halves the current} 1380 410 0 0 0.2 0.2 {}

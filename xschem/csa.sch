@@ -134,7 +134,7 @@ T {weak diode, sets vcasn near 1.28 V} 1640 -250 0 0 0.2 0.2 {}
 T {input pair, wells on the common source} 360 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -80 0 0 {name=MI1
 W=200
-L=0.5
+L=1
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -150,10 +150,11 @@ C {devices/lab_pin.sym} 420 -110 0 1 {name=l_MI1_S sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l_MI1_G sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l_MI1_D sig_type=std_logic lab=foldl}
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l_MI1_B sig_type=std_logic lab=tail}
-T {100 um2, 30 uA, gm/Id near 16 for white noise} 340 -30 0 0 0.2 0.2 {}
+T {200 um2, 30 uA, gm/Id near 15 for white noise;
+L = 1 um halves the offset's drift, which trim cannot remove} 340 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -80 0 0 {name=MI2
 W=200
-L=0.5
+L=1
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -6,7 +6,7 @@ S {}
 E {}
 T {* ----------------------------------------------------------------------
 * dac.sch    7-bit resistor-string threshold DAC
-* ----------------------------------------------------------------------} -600 -1160 0 0 0.4 0.4 {}
+* ----------------------------------------------------------------------} -600 -1560 0 0 0.4 0.4 {}
 T {ports} -600 -960 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -560 -900 0 0 {name=p1 lab=code[6:0]}
 C {devices/iopin.sym} -560 -860 0 0 {name=p2 lab=vref}
@@ -15,41 +15,111 @@ C {devices/ipin.sym} -560 -780 0 0 {name=p4 lab=bias_dac_sink}
 C {devices/opin.sym} -560 -740 0 0 {name=p5 lab=vth}
 C {devices/iopin.sym} -560 -700 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -560 -660 0 0 {name=p7 lab=vss}
-T {string source, 4:1 from 1 uA} -60 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=source_diode[3:0] W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {devices/lab_pin.sym} -20 -900 0 0 {name=l1 lab=bias_dac_source}
-C {devices/lab_pin.sym} 20 -930 0 0 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} 20 -900 0 0 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 -870 0 0 {name=l4 lab=bias_dac_source}
-T {four units of 2/20: long L for matching and output resistance;
-L 20 is the longest lvt bin; lvt leaves the bias cell's sink room at ss} -60 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -900 0 0 {name=source_out W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {devices/lab_pin.sym} 280 -900 0 0 {name=l5 lab=bias_dac_source}
-C {devices/lab_pin.sym} 320 -930 0 0 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} 320 -900 0 0 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 320 -870 0 0 {name=l8 lab=t[128]}
-T {one unit of 2/20: a quarter of the bias} 240 -800 0 0 0.2 0.2 {}
-T {string sink, 4:1 from 1 uA} -60 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=sink_diode[3:0] W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} -20 -500 0 0 {name=l9 lab=bias_dac_sink}
-C {devices/lab_pin.sym} 20 -530 0 0 {name=l10 lab=bias_dac_sink}
-C {devices/lab_pin.sym} 20 -500 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 20 -470 0 0 {name=l12 lab=vss}
-T {four units of 2/20: long L for matching and output resistance;
-the output drain sits near the diode voltage, so no cascode} -60 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -500 0 0 {name=sink_out W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} 280 -500 0 0 {name=l13 lab=bias_dac_sink}
-C {devices/lab_pin.sym} 320 -530 0 0 {name=l14 lab=t[0]}
-C {devices/lab_pin.sym} 320 -500 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 320 -470 0 0 {name=l16 lab=vss}
-T {one unit of 2/20: a quarter of the bias} 240 -400 0 0 0.2 0.2 {}
-T {string, tap 50 on vref} 560 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -900 0 0 {name=segment[127:0] W=1.41 L=1.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -930 0 0 {name=l17 lab=t[128:51],vref,t[49:1]}
-C {devices/lab_pin.sym} 600 -870 0 0 {name=l18 lab=t[127:51],vref,t[49:0]}
-C {devices/lab_pin.sym} 580 -900 0 0 {name=l19 lab=vss}
-T {L 1.9 gives 0.18 mV per step at 0.25 uA, tt: 0.70 fC at Cf 3.9 pF;
-each segment its own instance for mismatch} 560 -840 0 0 0.2 0.2 {}
+T {reference amplifier: holds bias_dac_source on vref} -60 -1420 0 0 0.3 0.3 {}
+T {The string current is vref over 256 segments plus the bias cell's share on bias_dac_source,
+divided by 18. The step is then vref times a ratio of like segments, and the share, which rises
+with temperature, cancels the fall of vref (about 0.34 mV/K): the step moves under 0.5% from -20 to 70 C.} -60 -1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1200 0 0 {name=tail_diode W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -20 -1200 0 0 {name=l1 lab=bias_dac_sink}
+C {devices/lab_pin.sym} 20 -1230 0 0 {name=l2 lab=bias_dac_sink}
+C {devices/lab_pin.sym} 20 -1170 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 -1200 0 0 {name=l4 lab=vss}
+T {4/4, weak inversion at 0.26 uA:
+little Vdsat, so the tail keeps
+its room at ss and -20 C} -60 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1200 0 0 {name=tail W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} 280 -1200 0 0 {name=l5 lab=bias_dac_sink}
+C {devices/lab_pin.sym} 320 -1230 0 0 {name=l6 lab=tail}
+C {devices/lab_pin.sym} 320 -1170 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 320 -1200 0 0 {name=l8 lab=vss}
+T {copies the diode 1:1} 240 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1200 0 0 {name=pair_reference W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 580 -1200 0 0 {name=l9 lab=vref}
+C {devices/lab_pin.sym} 620 -1230 0 0 {name=l10 lab=string_gate}
+C {devices/lab_pin.sym} 620 -1170 0 0 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 620 -1200 0 0 {name=l12 lab=vss}
+T {lvt 4/4 in weak inversion:
+the tail sits 0.24 V above vss
+at ss, -20 C; output at this drain} 540 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -1200 0 0 {name=pair_sense W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 880 -1200 0 0 {name=l13 lab=bias_dac_source}
+C {devices/lab_pin.sym} 920 -1230 0 0 {name=l14 lab=load_gate}
+C {devices/lab_pin.sym} 920 -1170 0 0 {name=l15 lab=tail}
+C {devices/lab_pin.sym} 920 -1200 0 0 {name=l16 lab=vss}
+T {matches pair_reference} 840 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1200 0 0 {name=load_diode W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} 1180 -1200 0 0 {name=l17 lab=load_gate}
+C {devices/lab_pin.sym} 1220 -1230 0 0 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 1220 -1170 0 0 {name=l19 lab=load_gate}
+C {devices/lab_pin.sym} 1220 -1200 0 0 {name=l20 lab=vdd}
+T {plain PMOS: half the lvt's mismatch
+at this area; 16 um2 weighs mismatch
+against the mirror pole} 1140 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1200 0 0 {name=load_out W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l21 lab=load_gate}
+C {devices/lab_pin.sym} 1520 -1230 0 0 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 1520 -1170 0 0 {name=l23 lab=string_gate}
+C {devices/lab_pin.sym} 1520 -1200 0 0 {name=l24 lab=vdd}
+T {matches load_diode} 1440 -1140 0 0 0.2 0.2 {}
+T {string current} -60 -780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=reference[255:0] W=1.41 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -630 0 0 {name=l25 lab=bias_dac_source,reference_tap[255:1]}
+C {devices/lab_pin.sym} 0 -570 0 0 {name=l26 lab=reference_tap[255:1],vss}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l27 lab=vss}
+T {256 segments of the string's own size:
+head and body in the same shares as
+a segment, so the ratio holds over
+temperature and resistor corner
+(the kit gives the heads no TC);
+183 kOhm, 3.9 uA at tt} -40 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=pass[17:0] W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l28 lab=string_gate}
+C {devices/lab_pin.sym} 320 -630 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 320 -570 0 0 {name=l30 lab=bias_dac_source}
+C {devices/lab_pin.sym} 320 -600 0 0 {name=l31 lab=vdd}
+T {18 units of the string source:
+4.6 uA, so 1/18 reaches the string;
+their gates set the loop's dominant
+pole, 69 deg margin at every corner} 240 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=source_out W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l32 lab=string_gate}
+C {devices/lab_pin.sym} 620 -630 0 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 620 -570 0 0 {name=l34 lab=t[128]}
+C {devices/lab_pin.sym} 620 -600 0 0 {name=l35 lab=vdd}
+T {one unit, 0.26 uA into the top;
+L 20, the longest lvt bin,
+for matching and output resistance} 540 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -600 0 0 {name=sink_feed W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l36 lab=string_gate}
+C {devices/lab_pin.sym} 920 -630 0 0 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 920 -570 0 0 {name=l38 lab=sink_gate}
+C {devices/lab_pin.sym} 920 -600 0 0 {name=l39 lab=vdd}
+T {one unit, the same current
+for the sink} 840 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -600 0 0 {name=sink_diode W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l40 lab=sink_gate}
+C {devices/lab_pin.sym} 1220 -630 0 0 {name=l41 lab=sink_gate}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 1220 -600 0 0 {name=l43 lab=vss}
+T {2/20 sits near 0.68 V, close to
+the string's bottom, so the sink
+copies it at nearly equal Vds} 1140 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -600 0 0 {name=sink_out W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l44 lab=sink_gate}
+C {devices/lab_pin.sym} 1520 -630 0 0 {name=l45 lab=t[0]}
+C {devices/lab_pin.sym} 1520 -570 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1520 -600 0 0 {name=l47 lab=vss}
+T {one unit, 0.26 uA out of the bottom;
+source and sink are alike, since
+their difference flows into vref} 1440 -540 0 0 0.2 0.2 {}
+T {string, tap 50 on vref} 1840 -1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -1200 0 0 {name=segment[127:0] W=1.41 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -1230 0 0 {name=l48 lab=t[128:51],vref,t[49:1]}
+C {devices/lab_pin.sym} 1900 -1170 0 0 {name=l49 lab=t[127:51],vref,t[49:0]}
+C {devices/lab_pin.sym} 1880 -1200 0 0 {name=l50 lab=vss}
+T {L 1.9 gives 0.185 mV per step at 0.26 uA, tt:
+0.72 fC at Cf 3.9 pF;
+each segment its own instance for mismatch} 1860 -1140 0 0 0.2 0.2 {}
 T {code inverters} -60 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=pull_up[6:0] W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l20 lab=code[6:0]}
@@ -150,3 +220,14 @@ C {devices/lab_pin.sym} 2580 500 0 0 {name=g7o lab=code[6]}
 C {devices/lab_pin.sym} 2620 470 0 0 {name=d7o lab=level6[1]}
 C {devices/lab_pin.sym} 2620 530 0 0 {name=s7o lab=vth}
 C {devices/lab_pin.sym} 2620 500 0 0 {name=b7o lab=vss}
+T {wire loads: code_bar lines along the tree and its top two levels,
+values from the channel's wire-load file} 2900 -1200 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2940 -1060 0 0 {name=Cwire_code[6:0] m=1 value=\{dac_code_wire\}}
+C {devices/lab_pin.sym} 2940 -1090 0 0 {name=lw1 lab=code_bar[6:0]}
+C {devices/lab_pin.sym} 2940 -1030 0 0 {name=lw2 lab=vss}
+C {devices/capa.sym} 3140 -1060 0 0 {name=Cwire_level6[1:0] m=1 value=\{dac_tree_wire\}}
+C {devices/lab_pin.sym} 3140 -1090 0 0 {name=lw3 lab=level6[1:0]}
+C {devices/lab_pin.sym} 3140 -1030 0 0 {name=lw4 lab=vss}
+C {devices/capa.sym} 3340 -1060 0 0 {name=Cwire_level5[3:0] m=1 value=\{dac_tree_wire/2\}}
+C {devices/lab_pin.sym} 3340 -1090 0 0 {name=lw5 lab=level5[3:0]}
+C {devices/lab_pin.sym} 3340 -1030 0 0 {name=lw6 lab=vss}

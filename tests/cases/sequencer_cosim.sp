@@ -64,7 +64,7 @@ ahit [d_hit] [hit] hit_output
 * logic decides at 0.9 V, half of the deck's 1.8 V
 set num_threads=1
 let pass = 0
-tran 5n 75u
+tran 5n 60u
 meas tran start_at when v(start)=0.9 rise=1
 meas tran done_at when v(done)=0.9 rise=1
 meas tran seventh_at when v(strobe)=0.9 rise=7

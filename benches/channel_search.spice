@@ -1,0 +1,23 @@
+* ----------------------------------------------------------------------
+* channel_search.spice    co-simulated sequencer for the trim search
+* ----------------------------------------------------------------------
+
+.include ../spice/sequencer_cosim.spice
+
+* 20 MHz clock as a sine that the sequencer's input bridge squares at
+* half the supply. A pulse source holds every analog step to its edges
+* (21,000 steps for a search against 7,000), and a clock in the
+* event-driven domain lets ngspice reject steps after the co-simulated
+* logic has moved on, which it cannot take back. With steps of 10 ns at
+* most, every half period is sampled, so no edge is lost.
+vclock clock 0 sin({vdd/2} {vdd/2} 20meg 0 0 0)
+
+* reset held until the bias settles, start at 5 us, a slot after the
+* detector pulse that the channel bench sends first
+vreset reset_n 0 pwl(0 0 1u 0 1.002u {vdd})
+vstart start 0 pwl(0 0 5u 0 5.002u {vdd} 5.2u {vdd} 5.202u 0)
+
+xsequencer clock reset_n start level hit trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ code_drive6 code_drive5 code_drive4 code_drive3 code_drive2 code_drive1 code_drive0
++ strobe_drive busy done result6 result5 result4 result3 result2 result1 result0
++ vdd 0 sequencer_loop

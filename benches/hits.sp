@@ -1,0 +1,179 @@
+* ----------------------------------------------------------------------
+* hits.sp    hit count for single pulses and pulse-pair resolution
+* ----------------------------------------------------------------------
+
+.include cells.spice
+.include part.spice
+.include trim_pins.spice
+
+* detector pulses of 5 ns, as the detector model's; singles in the first
+* run, a pair of 20 fC pulses in each later run
+.param per_charge=-1/5n singles=1 pairs=0 pair_at=0.2u spacing=1u
+
+* singles, largest last, each 0.5 us or more after the last level edge
+isingle12   0 input pulse(0 {12f*per_charge*singles}  0.8u  0.5n 0.5n 4.5n 1)
+isingle20   0 input pulse(0 {20f*per_charge*singles}  3.8u  0.5n 0.5n 4.5n 1)
+isingle100  0 input pulse(0 {100f*per_charge*singles} 6u   0.5n 0.5n 4.5n 1)
+isingle500  0 input pulse(0 {500f*per_charge*singles} 10.6u 0.5n 0.5n 4.5n 1)
+isingle2000 0 input pulse(0 {2p*per_charge*singles}   19.4u 0.5n 0.5n 4.5n 1)
+
+* pair
+ifirst  0 input pulse(0 {20f*per_charge*pairs} {pair_at} 0.5n 0.5n 4.5n 1)
+isecond 0 input pulse(0 {20f*per_charge*pairs} {pair_at+spacing} 0.5n 0.5n 4.5n 1)
+
+* gear integration: the trapezoidal rule rings on the one-shot's logic
+.option method=gear klu
+
+.control
+set num_threads=1
+save v(hit) v(level) v(vdd)
+
+* At code 64 a 12 fC pulse stays under the threshold at ss (about 2.5 mV
+* above the baseline), so the runs use code 61.
+alterparam code = 61
+reset
+
+* ----------------------------------------------------------------------
+* Single pulses
+* ----------------------------------------------------------------------
+
+* steps of 5 ns at most keep the one-shot's logic resolved
+tran 10n 38.5u 0 5n
+
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+let hit_high = v(hit) gt half
+let level_high = v(level) gt half
+let points = length(hit_high)
+let hit_rising = (hit_high[1,points-1] - hit_high[0,points-2]) gt 0.5
+let level_rising = (level_high[1,points-1] - level_high[0,points-2]) gt 0.5
+let edge_time = time[1,points-1]
+let failed = 0
+
+* no charge: a quiet window before the first pulse
+let quiet = edge_time lt 0.6u
+let hits_0fc = mean(hit_rising*quiet)*(points-1)
+let levels_0fc = mean(level_rising*quiet)*(points-1)
+
+* Each window runs from 0.2 us before its pulse to 0.2 us before the
+* next. Level must rise within 1 us and fall 0.3 us before the window
+* ends, so that its falling edge lies well inside the count.
+let starts = vector(5)
+let starts[0] = 0.8u
+let starts[1] = 3.8u
+let starts[2] = 6u
+let starts[3] = 10.6u
+let starts[4] = 19.4u
+let ends = vector(5)
+let ends[0] = 3.6u
+let ends[1] = 5.8u
+let ends[2] = 10.4u
+let ends[3] = 19.2u
+let ends[4] = 38.5u
+set index = 0
+foreach charge 12 20 100 500 2000
+  let pulse_at = starts[$index]
+  let window_end = ends[$index]
+  let rise_from = pulse_at - 0.1u
+  let level_up = -1
+  meas tran level_up when v(level)=$&half rise=1 td=$&rise_from
+  let level_down = -1
+  meas tran level_down when v(level)=$&half fall=1 td=$&pulse_at
+  let late = (level_up lt pulse_at) + (level_up gt pulse_at + 1u)
+  let late = late + (level_down lt level_up) + (level_down gt window_end - 0.3u)
+  let failed = failed + (late gt 0)
+  let window = (edge_time gt pulse_at - 0.2u)*(edge_time lt window_end)
+  let hits = mean(hit_rising*window)*(points-1)
+  let levels = mean(level_rising*window)*(points-1)
+  let level_ns = 1e9*(level_down - level_up)
+  let low_ns = 1e9*(window_end - level_down)
+  echo "single $charge fC: $&hits hits, $&levels level edges, level high $&level_ns ns, then low $&low_ns ns"
+  set hits_$charge = "$&hits"
+  let index = $index + 1
+  set index = "$&index"
+end
+set hits_0 = "$&hits_0fc"
+set levels_0 = "$&levels_0fc"
+set failed = "$&failed"
+
+* ----------------------------------------------------------------------
+* Pulse pairs
+* ----------------------------------------------------------------------
+
+* Two hits mean that the pair is resolved. The widest and the narrowest
+* spacing are run first and must differ, then five halvings of the
+* bracket between them give the resolution within 50 ns.
+alterparam singles = 0
+alterparam pairs = 1
+set miscounts = 0
+set narrow = 500
+set wide = 2100
+set step = 0
+while $step lt 7
+  if $step eq 0
+    set spacing = $wide
+  else
+    if $step eq 1
+      set spacing = $narrow
+    else
+      let middle = ($narrow + $wide)/2
+      set spacing = "$&middle"
+    end
+  end
+  let spacing_s = $spacing*1e-9
+  alterparam spacing = $&spacing_s
+  reset
+  let stop = 0.2u + $spacing*1n + 0.6u
+  tran 10n $&stop 0 5n
+  let half = 0.5*v(vdd)[length(v(vdd))-1]
+  let hit_high = v(hit) gt half
+  let points = length(hit_high)
+  let hit_rising = (hit_high[1,points-1] - hit_high[0,points-2]) gt 0.5
+  let edge_time = time[1,points-1]
+  let hits = mean(hit_rising)*(points-1)
+  echo "pair spaced $spacing ns: $&hits hits"
+  let wrong = (hits lt 0.5) + (hits gt 2.5)
+  let miscounts = $miscounts + wrong
+  set miscounts = "$&miscounts"
+  let resolved = hits gt 1.5
+  if $step eq 0
+    set wide_resolved = "$&resolved"
+  else
+    if $step eq 1
+      set narrow_resolved = "$&resolved"
+    else
+      if resolved
+        set wide = $spacing
+      else
+        set narrow = $spacing
+      end
+    end
+  end
+  let step = $step + 1
+  set step = "$&step"
+end
+let failed = $failed + (1 - $wide_resolved) + $narrow_resolved
+
+let hits_0fc = $hits_0
+let levels_0fc = $levels_0
+let hits_12fc = $hits_12
+let hits_20fc = $hits_20
+let hits_100fc = $hits_100
+let hits_500fc = $hits_500
+let hits_2000fc = $hits_2000
+let pair_resolution_ns = $wide
+let pair_step_ns = (2100 - 500)/32
+let pair_miscounts = $miscounts
+echo "hits_0fc = $&hits_0fc"
+echo "levels_0fc = $&levels_0fc"
+echo "hits_12fc = $&hits_12fc"
+echo "hits_20fc = $&hits_20fc"
+echo "hits_100fc = $&hits_100fc"
+echo "hits_500fc = $&hits_500fc"
+echo "hits_2000fc = $&hits_2000fc"
+echo "pair_resolution_ns = $&pair_resolution_ns"
+echo "pair_step_ns = $&pair_step_ns"
+echo "pair_miscounts = $&pair_miscounts"
+echo "failed_measures = $&failed"
+.endc
+
+.end

@@ -61,3 +61,35 @@ With the trapezoidal rule and steps of 10 to 50 ns, ngspice passed the monostabl
 ## 15. Threshold at code 64 below the baseline
 
 When a sample's threshold at code 64 lay below the baseline, the comparator sat high, no hit came, and the bisection reported the top of its range, 51.2 fC. A comparator that is already high before the pulse now counts as fired, so such a code bisects towards 0 fC.
+
+## 16. One-shot fired again on the falling edge of level
+
+Set was level AND armed, and armed re-opened through the buffered level's inverse a fraction of a nanosecond before the buffered level itself fell. One particle then gave two hits (discriminator bench at tt and ff; 12 fC, 100 fC and 2 pC on the whole channel at ff), and at ff the reset was a 1.4 ns runt that never reached 80% of the supply. The one-shot now arms only after level has been low for about 20 ns behind a res_high_po and MIM delay, so set is a 20 ns pulse on rising edges alone, and a copy of the pulse delayed by 7 ns drives the timing chain, so that the reset holds at full swing until the timing capacitor is empty.
+
+## 17. Flip-flop one-shot changed state in the solver
+
+A sky130_fd_sc_hd__dfrtp_1 clocked by level with D tied high changed state in ngspice while its clock was steady, on the channel's 5 ns steps and with trtol=1 as well. It fired before level fell and missed the next rising edge. The one-shot uses NOR latches whose nodes carry resistor and MIM loads instead.
+
+## 18. MIM top-plate metal read as feedback capacitance
+
+With metal 4 over every capm of the drawn array, Magic's extraction added 259 fF between fb and in (6.6% of Cf) and 2.2 fF between in and plate (0.45 fC on a 10 fC injection), because it counts metal 4 over a capm as coupling to the bottom plate. The top plates are contacted at their edges, with metal 4 only across the gaps: 48 fF and 0.15 fF. The load MIM is contacted along one edge, which took out to vss from 59 fF to 3.7 fF.
+
+## 19. Input pair too far from its well tap
+
+The drawn pair's 25 um fingers put p-diffusion more than 15 um from a single n-tap (latch-up rule LU.3). The pair's well has a tap at each end.
+
+## 20. Event-driven sequencer clock stepped the co-simulation back
+
+The search's 20 MHz pulse clock held every analog step to its edges: 21,000 steps and about 5 minutes for one search at ss. A clock from an XSPICE oscillator cut the steps to 7,000, but ngspice then rejected analog steps after the co-simulated logic had moved past them, and Icarus reported time reversals of about 1 ns; the co-simulation cannot take a step back. The clock is now a 20 MHz sine that the sequencer's input bridge squares, which sets no breakpoints: 7,000 steps, 1.7 times faster than the pulse, with the same code and figures. The channel bench fails on any time reversal in its logs.
+
+## 21. Device probes lost in the extracted amplifier
+
+The recovery bench read Mrst's drain current and the replica sink's current by device name. The extraction of the drawn core renumbers its devices into fingers, so those names vanish. A first stand-in took I_sat as the bias cell's reset current over the nominal 1:5 mirror, which reads 26% above the replica's real current (304 against 242 nA at tt, schematic), so the discharge goal judged the mirror and not the reset. The recovery bench now finds the fingers of Mrst and Mrep in the amplifier's netlist by their nets, checks that each adds up to W 40 um, and adds the magnitudes of the fingers' drain currents. On the schematic it reads the same currents as the old device probes.
+
+## 22. DAC step grew with temperature
+
+The string current was a mirror of the weak-inversion beta multiplier, whose current is n U_T ln K / R, so the step rose from 150 to 191 uV between -20 and 70 C at tt, and a channel trimmed at 27 C to code 104 would move to about 5.5 and 14 fC. A step of vref over a resistor alone would still drift by 2 to 2.5%, since vref falls by 0.34 mV/K. The string current is now vref over 256 segments of the string's own size, held by a small amplifier and divided by 18, and about 16% of it is the bias cell's PTAT current, which cancels vref's fall. The segments' heads carry no temperature coefficient in the kit's model and are 31% of a segment, so only a series of identical segments keeps the ratio over temperature and resistor corner. The DAC bench reads at most 0.41% drift at tt, ss and ff and 0.58% over the mismatch samples.
+
+## 23. Threshold drifted with the amplifier's offset
+
+After a 27 C trim the nominal part's threshold fell to 7.97 fC at 70 C at tt (own row trim_hot, 8 to 12 fC), with the DAC step already flat. The amplifier's systematic rest offset, in - vref, grew with temperature: -0.04, +0.13 and +0.48 mV at -20, 27 and 70 C, and the DAC's tap on vref cannot follow it. Three remedies were tried on the schematic at tt. A sink of the replica's current on the top mirror's diode side, to balance the replica's load on the output, moved the offset by +0.6 mV and left its drift as it was, so the load is not the cause. Cascodes of L = 1 um cut the drift from 0.36 to 0.33 mV between 27 and 70 C. An input pair of L = 1 um at W = 200 um, whose short channel had set the drift, halved it: -0.10, +0.01 and +0.19 mV. The pair is now drawn at L = 1 um; the ENC estimate at tt rose from 1172 to 1226 e and the tail keeps 0.34 V at ss.
