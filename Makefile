@@ -155,9 +155,9 @@ TRIM_RUNS := $(BUILD)/signoff/channel.sim.channel/spec/channel
 trim-record: all
 	CHANNEL_DRIFT=1 CHANNEL_SCAN=2 signoff sim signoff/channel.toml channel --corner tt --samples 8 \
 	  > $(BUILD)/trim_record.log 2>&1 || true
-	{ sed -n '1,/^<!-- table -->/p' doc/trim_record.md; \
+	( sed -n '1,/^<!-- table -->/p' doc/trim_record.md; \
 	  python3 benches/trim_record.py $(TRIM_RUNS)/tt_sample_*; status=$$?; \
-	  echo; echo "Made by \`make trim-record\`."; exit $$status; } \
+	  echo; echo "Made by \`make trim-record\`."; exit $$status ) \
 	  > $(BUILD)/trim_record.md; status=$$?; cp $(BUILD)/trim_record.md doc/trim_record.md; exit $$status
 
 # Each block's shortest bench at the crossing corners: the amplifier's
@@ -181,9 +181,9 @@ crossings: all
 	  signoff sim $(CROSSINGS)/csa.toml csa --corner $$corner > $(CROSSINGS)/$$corner.csa.out 2>&1; wait; \
 	done
 	cat $(CROSSINGS)/*.out > $(CROSSINGS)/output.txt
-	{ sed -n '1,/^<!-- table -->/p' doc/crossings.md; \
+	( sed -n '1,/^<!-- table -->/p' doc/crossings.md; \
 	  python3 benches/crossing_table.py $(CROSSINGS)/output.txt; status=$$?; \
-	  echo; echo "Made by \`make crossings\`."; exit $$status; } \
+	  echo; echo "Made by \`make crossings\`."; exit $$status ) \
 	  > $(CROSSINGS)/crossings.md; status=$$?; cp $(CROSSINGS)/crossings.md doc/crossings.md; exit $$status
 
 # ----------------------------------------------------------------------

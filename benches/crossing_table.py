@@ -4,10 +4,10 @@
 # ----------------------------------------------------------------------
 """Reads the output of signoff sim runs and writes a Markdown table.
 
-Each run prints "BENCH CORNER: name=value, ..." and then one line per row
-("row NAME, met ..." or "missed ..." or "not measured ..."). A bench line
-missing a listed figure, or a run with no bench line, is recorded as a
-failure.
+Each run prints "BENCH CORNER: name=value, ..." (its first figures, then
+"and N more") and one line per row ("row NAME, met ...", "missed ..." or
+"not measured ..."). A bench line missing a listed figure, or a run with
+no bench line, is recorded as a failure.
 """
 
 import re
@@ -16,12 +16,13 @@ import sys
 SHOWN = {
     "csa": ["phase_margin_deg"],
     "disc": ["offset_mv", "delay_10mv_ns", "hit_ns", "hit_count", "rearm_ns",
-             "timing_peak_v", "inner_low_v", "supply_ua"],
-    "dac": ["lsb_uv", "step_drift_pct", "min_step_uv", "dnl_lsb", "settle_ns", "supply_ua"],
+             "timing_peak_v", "inner_low_v"],
+    "dac": ["lsb_uv", "step_drift_pct", "min_step_uv", "dnl_lsb", "decode_error_uv"],
     "startup": ["vref_v", "hit"],
     "injection": ["cinj_measured_ff", "injected_fc"],
 }
 RUN = re.compile(r"^(\w+) (\w+): (.*)$")
+MORE = re.compile(r" and [0-9]+ more$")
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)")
 
 
@@ -36,6 +37,7 @@ def main():
             match = RUN.match(line)
             if match and match.group(1) in SHOWN:
                 bench, corner, rest = match.groups()
+                rest = MORE.sub("", rest)
                 figures = dict(item.split("=", 1) for item in rest.split(", ") if "=" in item)
                 current = (bench, corner)
                 runs.append((bench, corner, figures))
