@@ -223,9 +223,11 @@ next_v=$(figure neighbour_above_v "$work/thresholds.log")
 echo "threshold_fc = $trimmed"
 echo "threshold_neighbour_fc = $next"
 
-# the idle runs must have drawn the part of the search
+# The idle runs must have drawn the part of the search: mismatch moves
+# the DAC's distance above the baseline at code 64 by millivolts from one
+# part to the next, and the two runs' own settling by some microvolts.
 idle64=$(figure idle_above_v "$work/thresholds.log")
-[ "$(calc "($idle64 - $above64)^2 < (10e-6)^2")" = 1 ] ||
+[ "$(calc "($idle64 - $above64)^2 < (100e-6)^2")" = 1 ] ||
   { echo "error: code 64 sits $idle64 V above the baseline in the idle runs, $above64 V in the search" >&2; exit 1; }
 
 # Step near threshold, and the untrimmed threshold extrapolated from it:

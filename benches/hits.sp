@@ -26,11 +26,20 @@ isecond 0 input pulse(0 {20f*per_charge*pairs} {pair_at+spacing} 0.5n 0.5n 4.5n 
 
 .control
 set num_threads=1
-save v(hit) v(level) v(vdd)
+save v(hit) v(level) v(vdd) v(xdut.out) v(xdut.xcore.vth)
 
-* At code 64 a 12 fC pulse stays under the threshold at ss (about 2.5 mV
-* above the baseline), so the runs use code 61.
-alterparam code = 61
+* The untrimmed threshold spreads over some 10 fC between the corners,
+* so the runs take the code that sets the DAC about 1.9 mV (8 fC at the
+* charge gain near threshold) above the baseline, with the DAC's nominal
+* 0.185 mV step, as a trim would.
+op
+let above64 = v(xdut.xcore.vth) - v(xdut.out)
+let chosen = 64 + floor((1.9e-3 - above64)/0.185e-3 + 0.5)
+let chosen = (chosen + abs(chosen))/2
+let chosen = (chosen + 127 - abs(chosen - 127))/2
+set code_chosen = "$&chosen"
+echo "hits_code = $code_chosen"
+alterparam code = $code_chosen
 reset
 
 * ----------------------------------------------------------------------
