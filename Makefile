@@ -157,7 +157,7 @@ trim-record: all
 	  > $(BUILD)/trim_record.log 2>&1 || true
 	( sed -n '1,/^<!-- table -->/p' doc/trim_record.md; \
 	  python3 benches/trim_record.py $(TRIM_RUNS)/tt_sample_*; status=$$?; \
-	  echo; echo "Made by \`make trim-record\`."; exit $$status ) \
+	  echo; echo "Made by \`make trim-record\` on commit $$(git rev-parse --short HEAD)."; exit $$status ) \
 	  > $(BUILD)/trim_record.md; status=$$?; cp $(BUILD)/trim_record.md doc/trim_record.md; exit $$status
 
 # Each block's shortest bench at the crossing corners: the amplifier's
@@ -183,7 +183,7 @@ crossings: all
 	cat $(CROSSINGS)/*.out > $(CROSSINGS)/output.txt
 	( sed -n '1,/^<!-- table -->/p' doc/crossings.md; \
 	  python3 benches/crossing_table.py $(CROSSINGS)/output.txt; status=$$?; \
-	  echo; echo "Made by \`make crossings\`."; exit $$status ) \
+	  echo; echo "Made by \`make crossings\` on commit $$(git rev-parse --short HEAD)."; exit $$status ) \
 	  > $(CROSSINGS)/crossings.md; status=$$?; cp $(CROSSINGS)/crossings.md doc/crossings.md; exit $$status
 
 # ----------------------------------------------------------------------

@@ -32,7 +32,7 @@ the other blocks from their schematics with estimated wire loads.
      - Recovery bench at every corner, both leakage signs: goals on
        ``reset_gate``, ``sink_headroom``, ``tail_headroom``,
        ``rest_offset`` and ``discharge_current``.
-     - STATE_R1
+     - Met, extracted: vg at least 0.250 V, sinks at least 0.40 V, tails at least 0.29 V, output within 0.57 mV of vref, discharge within 8.2% of the replica current (ss).
    * - R2
      - A trial threshold below the baseline leaves the comparator high,
        and the search walks to the wrong end of the code range.
@@ -44,7 +44,7 @@ the other blocks from their schematics with estimated wire loads.
        100, 127); ``make r2-scan``, a transistor-level trim of a sample
        whose untrimmed code is under 64 against a scan of the thresholds
        at the codes around it (section 3 of the trim record).
-     - STATE_R2
+     - Met: the sequencer test passes, and all 8 samples at tt, three of them trimmed under code 64, agree with the scan.
    * - R3
      - The strobe's return step and the injector's corner spread exceed
        the trim error budget at ss.
@@ -53,7 +53,7 @@ the other blocks from their schematics with estimated wire loads.
        the step from the capacitor reference ``cinj_ref``.
      - Channel bench: goals ``strobe_return`` (20 uV) and
        ``injector_error`` (0.5 fC) at every corner.
-     - STATE_R3
+     - Met, extracted: baseline within 15.4 uV of rest at the injection instants, injector error 0.03 to 0.08 fC.
    * - R4
      - vref and the folding sinks add flicker noise above the ENC
        limit.
@@ -62,14 +62,14 @@ the other blocks from their schematics with estimated wire loads.
        at its zero-temperature-coefficient current.
      - Noise bench at every corner with each device's share; row
        ``enc``.
-     - STATE_R4
+     - Met, extracted: 1017 to 1350 e rms.
    * - R5
      - A plain diode vref drifts out of its window at -20 or 70 C.
      - Minor
      - vref at the NMOS zero-temperature-coefficient point.
      - Start-up bench: goals ``vref_low`` and ``vref_high`` at every
        corner; the crossings record.
-     - STATE_R5
+     - Met: 0.711 to 0.758 V at the four CI corners and 0.682 to 0.758 V at the crossings.
    * - R6
      - A folding pole at twice the crossover leaves under 60 degrees.
      - Minor
@@ -77,14 +77,14 @@ the other blocks from their schematics with estimated wire loads.
      - Loop bench on the channel's own core, Cdet 0 to 10 pF, row
        ``stability``; ``csa_stability`` in the amplifier's own
        configuration.
-     - STATE_R6
+     - Met, extracted: 63.6 deg or more in the channel, 64.5 deg or more alone.
    * - R7
      - The comparator sits high after power-up while the input charges.
      - Minor
      - The start-up hit comes at 100 us; the sequencer is held in reset
        until the bias settles.
      - Start-up bench, row ``startup``.
-     - STATE_R7
+     - Met at the four CI corners and the three crossings.
    * - R8
      - Model-agreement codes near the baseline compare nothing.
      - Minor
@@ -96,7 +96,7 @@ the other blocks from their schematics with estimated wire loads.
      - Minor
      - Every step is timed on a clean clone.
      - The simulation-time record.
-     - STATE_R9
+     - Met: 19.3 minutes for the whole CI on a clean clone.
    * - R10
      - Figures disagreed between sections of the plan.
      - Minor
@@ -109,7 +109,7 @@ the other blocks from their schematics with estimated wire loads.
      - Serious
      - Cf 80 units (3.9 pF) and a wide-swing lvt top mirror.
      - Row ``linearity_cap_low`` at the corner ``ss_cap_low``.
-     - STATE_C1
+     - Met, extracted: 0.18% at ss_cap_low.
    * - C2
      - The tester cannot measure the 50 fF injector through the inject
        pins.
@@ -118,7 +118,7 @@ the other blocks from their schematics with estimated wire loads.
        is 10 fC over a twentieth of it.
      - Channel bench: ``inj_error_abs_fc`` with the goal
        ``injector_error``.
-     - STATE_C2
+     - Met, extracted: 0.03 to 0.08 fC.
    * - C3
      - The NOR-and-inverter monostable lifts its timing node to nearly
        twice the supply after a long level pulse.
@@ -126,18 +126,18 @@ the other blocks from their schematics with estimated wire loads.
      - No node is coupled through a capacitor; the timing node charges
        through res_high_po into a grounded MIM.
      - Discriminator bench, goal ``monostable_peak`` (2.09 V).
-     - STATE_C3
+     - Met: 1.96 V at most.
    * - R11
      - The channel counts one particle twice: the one-shot fires again
        on the trailing edge of level (12 fC, 100 fC and 2 pC at ff,
        2 pC at tt).
      - Serious
-     - FIX_R11
+     - The one-shot arms only after level has been low for about 20 ns behind a res_high_po and MIM delay, so it fires on rising edges of level alone; a delayed copy of the pulse drives the timing chain, so that the reset holds at full swing.
      - Hit-count bench on the whole channel at every corner: rows
        ``hits_*`` (exactly one hit for 12 fC to 2 pC, none for no
        charge) and the pulse-pair resolution; ``hit_count`` in the
        discriminator bench.
-     - STATE_R11
+     - Met at the four CI corners. At the crossing of ff with high passives the one-shot is busy for 275 ns after level falls, so the discriminator bench's pair 250 ns apart gives one hit; listed in ``signoff/pending``.
    * - R12
      - The spread before trim is clipped at 0 fC by the bisection.
      - Serious
@@ -146,17 +146,17 @@ the other blocks from their schematics with estimated wire loads.
        thresholds at the trimmed code and its neighbour give.
      - Channel bench: ``threshold_code64_fc`` in every run, with its
        range over the mismatch samples.
-     - STATE_R12
+     - Met: -4.5 to 21.6 fC over the samples, 9.0 to 15.7 fC at the nominal corners.
    * - R13
      - The DAC step follows absolute temperature, so a 27 C trim drifts
        out of the window on channels that trim far from the tap.
      - Serious
-     - FIX_R13
+     - The string current is vref over 256 segments of the string's own size, held by a small amplifier, with a share of the bias cell's PTAT current that cancels vref's own drift. The amplifier's input pair is at L = 1 um, which halves the drift of its systematic offset.
      - DAC bench: ``step_drift_pct`` at every corner; channel bench:
        thresholds of the 27 C trim at -20 C and 70 C on the nominal part
        at tt; ``make drift-samples`` on every mismatch sample (the trim
        record).
-     - STATE_R13
+     - Met: DAC step drift 0.41% at most; the nominal part's 27 C trim reads 9.91 and 8.59 fC at -20 and 70 C, and the 8 samples 8.28 to 11.09 fC.
    * - R14
      - A series filter on the amplifier's vref pin breaks start-up and
        decorrelates vref from the DAC's tap.
@@ -164,7 +164,7 @@ the other blocks from their schematics with estimated wire loads.
      - No series filter; the noise bench prints the ENC at out and at
        out minus vth.
      - Noise bench, ``enc_e`` and ``enc_decision_e``; start-up bench.
-     - STATE_R14
+     - ENC met; the 900 e stretch is missed (1017 to 1350 e at out, 1117 to 1550 e at out minus vth). No more decoupling was added.
    * - R15
      - A model of a charge step and an offset misses terms that grow with
        the threshold.
@@ -181,13 +181,13 @@ the other blocks from their schematics with estimated wire loads.
        the injector's error is measured as charge.
      - Channel bench on the extracted core: ``inj_error_fc``, the first
        injection's output step against that of a 10 fC detector pulse.
-     - STATE_R16
+     - Met, extracted: 0.03 to 0.08 fC; 0.15 fF of coupling from in to plate in the extraction.
    * - R17
      - A re-arm delay longer than the code-to-strobe time loses votes.
      - Minor
-     - FIX_R17
+     - The one-shot re-arms 15 to 24 ns after level falls, against a code-to-strobe time of 5.35 us in the co-simulated search and 8.9 us in the product.
      - Discriminator bench ``rearm_ns``; the co-simulated trim.
-     - STATE_R17
+     - Met: 24 ns at most at the CI corners, 275 ns at the crossing of ff with high passives.
    * - R18
      - Schematics carry no wire loads.
      - Minor
@@ -195,7 +195,7 @@ the other blocks from their schematics with estimated wire loads.
        the DAC's long inner nets in its schematic; the drawn core uses its
        extraction.
      - Every channel row.
-     - STATE_R18
+     - Met: every channel row runs with the loads.
    * - R19
      - The loop bench kept its own copy of the channel's wiring.
      - Minor
@@ -208,14 +208,14 @@ the other blocks from their schematics with estimated wire loads.
      - Minor
      - It runs at every corner and in the mismatch run.
      - DAC bench: ``min_step_uv`` above zero in every sample.
-     - STATE_R20
+     - Met: 171 uV or more.
    * - R21
      - CI time depends on the machine (14.2 and 41 minutes).
      - Minor
      - The co-simulated search uses a 5 us slot, and the threshold runs
        share one ngspice process.
      - A timed clean-clone CI, in the simulation-time record.
-     - STATE_R21
+     - Met: 19.3 minutes on 8 cores, on a machine where the first build's search ran about three times slower than where it was built.
    * - R22
      - One code step is worth 0.8 to 1.1 fC near 10 fC, and the search's
        error is one-sided.
@@ -224,4 +224,4 @@ the other blocks from their schematics with estimated wire loads.
        error is stretch work.
      - Channel bench ``step_near_threshold_fc``; stretch row
        ``trim_mismatch_stretch``.
-     - STATE_R22
+     - Reported: 0.92 to 1.11 fC a step; the 1 fC stretch is missed (8.93 fC at ss, sample 2).

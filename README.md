@@ -25,7 +25,35 @@ The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subc
 
 ## 2. Results
 
-RESULTS_SECTION
+The next table gives the figures of one run of `make test` on a clean clone of commit 4de92a8 with an empty HOME (`signoff run signoff/channel.toml` ended SIGNOFF OPEN with only the rows of the model, the sequencer bench and the flow open, and `signoff run signoff/csa.toml` ended SIGNOFF PASS; 19.3 minutes on 8 cores). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise.
+
+| Figure | Limit | Result | Corners |
+|---|---|---|---|
+| Threshold after a transistor-level trim, typical | 8 to 12 fC | 9.50 fC (code 61) | tt |
+| Threshold after trim, every corner | 8 to 12 fC | 9.07 to 10.03 fC | tt, ss, ff, ss_cap_low |
+| Threshold after trim, mismatch samples | 8 to 12 fC | 8.93 to 10.03 fC | tt, ss, ff |
+| Threshold after trim within 1 fC (stretch) | 9 to 11 fC | missed: 8.93 fC at ss, sample 2 | tt, ss, ff |
+| Threshold at code 64 before trim, signed (reported) | | -4.5 to 21.6 fC over the samples; 9.0 to 15.7 fC nominal | tt, ss, ff |
+| Threshold step between the trimmed code and the next | (reported) | 0.92 to 1.11 fC | tt, ss, ff, ss_cap_low |
+| Threshold of a 27 C trim at -20 C and 70 C (own aim) | 8 to 12 fC | 9.91 and 8.59 fC; all 8 samples 8.28 to 11.09 fC (trim record) | tt |
+| Injector error measured as charge (own goal) | 0.5 fC | 0.03 to 0.08 fC | tt, ss, ff, ss_cap_low |
+| Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 0.19% (0.18% with low MIM) | ss, ss_cap_low |
+| ENC, estimate from .noise, 1 kHz to 1 MHz, 5 pF | 1500 e rms | 1017 to 1350 e rms | tt, ss, ff, ss_cap_low |
+| ENC at out minus vth, the discriminator's input (reported) | | 1117 to 1550 e rms | tt, ss, ff, ss_cap_low |
+| Residual 50 us after 2 pC, both leakage signs | 5 fC | 0 fC | tt, ss, ff, ss_cap_low |
+| New discriminator edge from 20 fC after 2 pC | yes | yes | tt, ss, ff, ss_cap_low |
+| Phase margin, Cdet 0 to 10 pF | 55 deg | 63.6 deg or more (ff, Cdet 0) | tt, ss, ff, ss_cap_low |
+| Phase margin of the drawn amplifier alone, Cdet 0 | 55 deg | 64.5 deg or more | tt, ss, ff |
+| Start-up from a 10 us ramp, 20 fC hit at 100 us | fires | fires | tt, ss, ff, ss_cap_low |
+| Power at rest | 360 uW | 282 uW | tt |
+| Hits for one pulse of 12, 20, 100, 500 fC and 2 pC; for none | exactly 1; 0 | 1; 0 | tt, ss, ff, ss_cap_low |
+| Pulse-pair resolution, two 20 fC pulses (reported) | | 0.90 to 1.45 us | tt, ss, ff, ss_cap_low |
+| DAC step drift, -20 and 70 C against 27 C (own row) | 2% | 0.41% or less | tt, ss, ff |
+| Smallest DAC step over codes 32 to 127 (own row) | above 0 | 171 uV or more | mismatch samples |
+| Drawn amplifier: DRC, LVS, area | clean, match | clean, match, 180 x 80 um | |
+| Model agreement, sequencer bench and reset test, flow | see limits | not built yet | |
+
+Every figure not yet met or not built is listed in `signoff/pending`. The records outside CI are `doc/trim_record.md` (drift and code scan of the mismatch samples) and `doc/crossings.md`; `doc/design_review.rst` holds the review's findings and the runs that cover them.
 
 ## 3. Use
 

@@ -93,3 +93,11 @@ The string current was a mirror of the weak-inversion beta multiplier, whose cur
 ## 23. Threshold drifted with the amplifier's offset
 
 After a 27 C trim the nominal part's threshold fell to 7.97 fC at 70 C at tt (own row trim_hot, 8 to 12 fC), with the DAC step already flat. The amplifier's systematic rest offset, in - vref, grew with temperature: -0.04, +0.13 and +0.48 mV at -20, 27 and 70 C, and the DAC's tap on vref cannot follow it. Three remedies were tried on the schematic at tt. A sink of the replica's current on the top mirror's diode side, to balance the replica's load on the output, moved the offset by +0.6 mV and left its drift as it was, so the load is not the cause. Cascodes of L = 1 um cut the drift from 0.36 to 0.33 mV between 27 and 70 C. An input pair of L = 1 um at W = 200 um, whose short channel had set the drift, halved it: -0.10, +0.01 and +0.19 mV. The pair is now drawn at L = 1 um; the ENC estimate at tt rose from 1172 to 1226 e and the tail keeps 0.34 V at ss.
+
+## 24. One code for the hit count at every corner
+
+With the input pair at L = 1 um, the threshold at code 61 rose above 12 fC at ss, and the hit-count bench saw no hit for its 12 fC pulse, while at ff the same code sat only about 2 mV above the baseline. The untrimmed threshold spreads over some 10 fC between the corners, so the bench now takes the code that sets the DAC about 1.9 mV above the baseline at each corner, as a trim would.
+
+## 25. Strobe return in a shortened slot
+
+With the co-simulated slot cut from 10 to 5 us, the baseline still sat 43.6 uV from rest at the next injection at ss, against a goal of 20 uV: the reset's small-signal decay takes about 1 us at ss, not the 0.34 us of the plan, since its current at low drain voltage is smaller than the replica's. The slot is 6.5 us, which leaves 14.9 uV at ss, and the detector pulse that measures the injector's charge comes a slot before the search starts.

@@ -1,22 +1,23 @@
 # Simulation time
 
-## 1. Budget and measurement
+## 1. Measurement
 
-The plan set a CPU budget for each bench and step of one CI run, for one ngspice thread. The next table sets those budgets beside the minutes measured in `make test` on a clean clone with eight cores, from the run folders of `signoff run signoff/channel.toml` (one ngspice thread each, eight at a time, so wall time per run stands for its CPU time). The whole `.ci/run` took 14.2 minutes of wall time.
+The whole `.ci/run` on a clean clone of commit 4de92a8, with an empty HOME and eight cores, took 19.3 minutes of wall time and 142 minutes of CPU time. The same machine ran the first build's co-simulated search in 6 minutes, with three other simulations beside it, where the first build's own record gives 1.8 minutes, so it is one of the slower machines of its kind. The next table gives the wall time of each bench's runs in that CI, from the file times of its run folders. Signoff runs more benches at once than there are cores, so a run's wall time is about twice its CPU time.
 
-| Bench or step | Runs (plan) | Plan, CPU min each | Runs (measured) | Measured, min each | Measured, min in all |
-|---|---|---|---|---|---|
-| channel (capacitor reference, trim through d_cosim, 17 threshold runs) | 3 nominal and 24 mismatch | 3 | 4 nominal and 24 mismatch | 3.4 (at most 4.1) | 96 |
-| linearity | 1 (ss) | 3 | 2 (ss, ss_cap_low) | 0.8 | 1.6 |
-| recovery | 7 with startup and power | 1 | 4 | 1.1 | 4.2 |
-| startup | (above) | 1 | 4 | 1.1 | 4.5 |
-| power | (above) | 1 | 1 | 0.13 | 0.13 |
-| loop | 12 | 0.2 | 16 | 0.04 | 0.5 |
-| noise | 3 | 0.5 | 4 | 0.17 | 0.7 |
-| discriminator bench (monostable peak voltage) | not planned | | 4 | 0.3 | 1.1 |
-| model (block runs and five transistor scans) | 1 (tt) | 10 | not built | | |
-| sequencer bench | 1 | 1 | not built; the seed test `make test-sequencer` takes 0.04 | | |
-| flow, layout and extraction | 1 | 10 | not built | | |
-| planted faults | 4 rows at 3 corners | 1 | 1 fault on the stability row at 4 corners | 0.1 in all | 0.1 |
+| Bench or step | Runs | Minutes each, mean | Minutes each, largest | Minutes in all |
+|---|---|---|---|---|
+| channel (capacitor reference, search through d_cosim, threshold process; drift at tt) | 4 nominal and 24 mismatch | 7.9 | 13.1 | 221 |
+| recovery (two transients of 56 us at 5 ns steps) | 4 | 3.1 | 3.6 | 12.4 |
+| startup (104 us at 5 ns steps) | 4 | 3.8 | 3.9 | 15.3 |
+| hits | 4 | 1.9 | 2.0 | 7.7 |
+| linearity | 2 | 2.4 | 2.6 | 4.8 |
+| dac | 4 nominal and 24 mismatch | 0.13 | 0.14 | 3.5 |
+| disc | 4 | 0.45 | 0.51 | 1.8 |
+| noise | 4 | 0.44 | 0.47 | 1.8 |
+| loop | 16 | 0.09 | 0.11 | 1.4 |
+| power | 1 | 0.35 | 0.35 | 0.35 |
+| signoff/csa.toml (DRC, LVS, extraction, its row, two faults) | 1 | 0.3 | | 0.3 |
 
-The channel bench is the long pole. Its search through the co-simulated sequencer takes 1.8 minutes on average, because the 20 MHz clock holds the analog steps near 2.5 ns for 70 us, and its 17 threshold runs take 5.3 s each on average (from the file times of the same run). The crossing corner ss_cap_low adds one run of every row without a corner list.
+## 2. What sets it
+
+The channel bench is the long pole. Its co-simulated search needs a 20 MHz sequencer clock, which the sequencer's input bridge takes from a sine, so that ngspice sets no breakpoint at its edges: 7,000 analog steps for a search against 21,000 with a pulse clock. Its slot is 6.5 us against the product's 10 us, the shortest at which the baseline is back within 20 uV at the next injection at ss. Its thresholds share one ngspice process with one parse of the netlist: 12 bisection runs of 1.5 us at 5 ns steps, and 16 more at tt for the drift of the 27 C trim.
