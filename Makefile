@@ -148,6 +148,15 @@ test-recovery-probe:
 
 .PHONY: trim-record crossings
 
+# record DOC TABLE TARGET: the record's written head up to its table
+# mark, then the table that the command prints. A record whose command
+# fails is still written, with its failures, and the target fails.
+define record
+	( sed -n '1,/^<!-- table -->/p' $(1); $(2); status=$$?; \
+	  echo; echo "Made by \`make $(3)\` on commit $$(git rev-parse --short HEAD)."; exit $$status ) \
+	  > $(BUILD)/$(3).md; status=$$?; cp $(BUILD)/$(3).md $(1); exit $$status
+endef
+
 # Every mismatch sample at tt is trimmed at 27 C and measured at -20 C and
 # 70 C, and the thresholds at the two codes on each side of the trimmed
 # one are scanned. The record keeps samples that fail, and then fails.
@@ -155,10 +164,7 @@ TRIM_RUNS := $(BUILD)/signoff/channel.sim.channel/spec/channel
 trim-record: all
 	CHANNEL_DRIFT=1 CHANNEL_SCAN=2 signoff sim signoff/channel.toml channel --corner tt --samples 8 \
 	  > $(BUILD)/trim_record.log 2>&1 || true
-	( sed -n '1,/^<!-- table -->/p' doc/trim_record.md; \
-	  python3 benches/trim_record.py $(TRIM_RUNS)/tt_sample_*; status=$$?; \
-	  echo; echo "Made by \`make trim-record\` on commit $$(git rev-parse --short HEAD)."; exit $$status ) \
-	  > $(BUILD)/trim_record.md; status=$$?; cp $(BUILD)/trim_record.md doc/trim_record.md; exit $$status
+	$(call record,doc/trim_record.md,python3 benches/trim_record.py $(TRIM_RUNS)/tt_sample_*,trim-record)
 
 # Each block's shortest bench at the crossing corners: the amplifier's
 # own bench, the discriminator's, the DAC's, start-up for the bias and
@@ -181,10 +187,7 @@ crossings: all
 	  signoff sim $(CROSSINGS)/csa.toml csa --corner $$corner > $(CROSSINGS)/$$corner.csa.out 2>&1; wait; \
 	done
 	cat $(CROSSINGS)/*.out > $(CROSSINGS)/output.txt
-	( sed -n '1,/^<!-- table -->/p' doc/crossings.md; \
-	  python3 benches/crossing_table.py $(CROSSINGS)/output.txt; status=$$?; \
-	  echo; echo "Made by \`make crossings\` on commit $$(git rev-parse --short HEAD)."; exit $$status ) \
-	  > $(CROSSINGS)/crossings.md; status=$$?; cp $(CROSSINGS)/crossings.md doc/crossings.md; exit $$status
+	$(call record,doc/crossings.md,python3 benches/crossing_table.py $(CROSSINGS)/output.txt,crossings)
 
 # ----------------------------------------------------------------------
 # everything CI runs

@@ -8,6 +8,7 @@
 * the threshold runs; neither holds a device that draws mismatch.
 
 .include part.spice
+.include code_pins.spice
 
 .param trim=64
 
@@ -17,10 +18,4 @@ vmeter reference_top 0 dc 0 ac 1
 vammeter reference_bottom 0 dc 0
 
 * trim pins
-vtrim6 trim6 0 {vdd*floor(trim/64)}
-vtrim5 trim5 0 {vdd*(floor(trim/32)-2*floor(trim/64))}
-vtrim4 trim4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
-vtrim3 trim3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
-vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
-vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 code_pins value={trim}

@@ -212,7 +212,8 @@ end
 * vref moves with temperature in the bias cell, so equal levels would
 * mean that the temperature never changed
 if abs(vref_at[1] - vref_at[2]) lt 1m
-  echo "Error: vref is the same at -20 and 70 C, so the temperature did not change"
+  echo "error: vref is the same at -20 and 70 C, so the temperature did not change"
+  quit 1
 end
 
 * ----------------------------------------------------------------------

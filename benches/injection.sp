@@ -8,24 +8,14 @@
 * the switch's own charge and the plate's coupling in it.
 
 .include cells.spice
-.include part.spice
+.include channel_fixture.spice
 
 .param qcharge=10f tcharge=8u
 
-* code 64 from the trim pins, the strobe from the sequencer's output
-vcode6 code_drive6 0 {vdd}
-vcode5 code_drive5 0 0
-vcode4 code_drive4 0 0
-vcode3 code_drive3 0 0
-vcode2 code_drive2 0 0
-vcode1 code_drive1 0 0
-vcode0 code_drive0 0 0
+* code 64, the strobe from the sequencer's output
+xcode code_drive6 code_drive5 code_drive4 code_drive3 code_drive2 code_drive1 code_drive0
++ code_pins value=64
 vstrobe strobe_drive 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0)
-
-* capacitor reference and the tester's meter, 100 kHz
-xreference reference_top reference_bottom cinj_ref
-vmeter reference_top 0 dc 0 ac 1
-vammeter reference_bottom 0 dc 0
 
 .control
 set num_threads=1

@@ -41,10 +41,10 @@ the other blocks from their schematics with estimated wire loads.
        is high as the strobe rises or a hit comes within the strobe's
        window.
      - ``make test-sequencer`` (true codes 0, 47, 48, 56, 63, 64, 79, 80,
-       100, 127); ``make r2-scan``, a transistor-level trim of a sample
-       whose untrimmed code is under 64 against a scan of the thresholds
-       at the codes around it (section 3 of the trim record).
-     - Met: the sequencer test passes, and all 8 samples at tt, three of them trimmed under code 64, agree with the scan.
+       100, 127); ``make trim-record``, a transistor-level trim of each sample
+       at tt, three of them under code 64, against a scan of the thresholds
+       at the codes around it (the trim record).
+     - Met: the sequencer test passes, and all 8 samples at tt, three of them trimmed under code 64, agree with the scan (trim record).
    * - R3
      - The strobe's return step and the injector's corner spread exceed
        the trim error budget at ss.
@@ -69,7 +69,7 @@ the other blocks from their schematics with estimated wire loads.
      - vref at the NMOS zero-temperature-coefficient point.
      - Start-up bench: goals ``vref_low`` and ``vref_high`` at every
        corner; the crossings record.
-     - Met: 0.711 to 0.758 V at the four CI corners and 0.682 to 0.758 V at the crossings.
+     - Met: 0.711 to 0.758 V at the four CI corners and 0.682 to 0.758 V at the crossings (crossings record).
    * - R6
      - A folding pole at twice the crossover leaves under 60 degrees.
      - Minor
@@ -84,7 +84,7 @@ the other blocks from their schematics with estimated wire loads.
      - The start-up hit comes at 100 us; the sequencer is held in reset
        until the bias settles.
      - Start-up bench, row ``startup``.
-     - Met at the four CI corners and the three crossings.
+     - Met at the four CI corners and at the crossings (crossings record).
    * - R8
      - Model-agreement codes near the baseline compare nothing.
      - Minor
@@ -137,7 +137,7 @@ the other blocks from their schematics with estimated wire loads.
        ``hits_*`` (exactly one hit for 12 fC to 2 pC, none for no
        charge) and the pulse-pair resolution; ``hit_count`` in the
        discriminator bench.
-     - Met at the four CI corners. At the crossing of ff with high passives the one-shot is busy for 275 ns after level falls, so the discriminator bench's pair 250 ns apart gives one hit; listed in ``signoff/pending``.
+     - Met at the four CI corners. At the crossing of ff with high passives (crossings record) the one-shot is busy for 275 ns after level falls, so the discriminator bench's pair 250 ns apart gives one hit; listed in ``signoff/pending``.
    * - R12
      - The spread before trim is clipped at 0 fC by the bisection.
      - Serious
@@ -156,7 +156,7 @@ the other blocks from their schematics with estimated wire loads.
        thresholds of the 27 C trim at -20 C and 70 C on the nominal part
        at tt; ``make drift-samples`` on every mismatch sample (the trim
        record).
-     - Met: DAC step drift 0.41% at most; the nominal part's 27 C trim reads 9.91 and 8.59 fC at -20 and 70 C, and the 8 samples 8.28 to 11.09 fC.
+     - Met: DAC step drift 0.41% at most; the nominal part's 27 C trim reads 9.91 and 8.59 fC at -20 and 70 C, and the 8 samples 8.28 to 11.09 fC (trim record).
    * - R14
      - A series filter on the amplifier's vref pin breaks start-up and
        decorrelates vref from the DAC's tap.
@@ -187,7 +187,7 @@ the other blocks from their schematics with estimated wire loads.
      - Minor
      - The one-shot re-arms 15 to 24 ns after level falls, against a code-to-strobe time of 5.35 us in the co-simulated search and 8.9 us in the product.
      - Discriminator bench ``rearm_ns``; the co-simulated trim.
-     - Met: 24 ns at most at the CI corners, 275 ns at the crossing of ff with high passives.
+     - Met: 24 ns at most at the CI corners, 275 ns at the crossing of ff with high passives (crossings record).
    * - R18
      - Schematics carry no wire loads.
      - Minor

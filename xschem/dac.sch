@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 320 -600 0 0 {name=l31 lab=vdd}
 T {18 units of the string source:
 4.6 uA, so 1/18 reaches the string;
 their gates set the loop's dominant
-pole, 69 deg margin at every corner} 240 -540 0 0 0.2 0.2 {}
+pole (DAC bench: loop_overshoot_pct)} 240 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=source_out W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l32 lab=string_gate}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l33 lab=vdd}

@@ -35,7 +35,7 @@ The next table gives the figures of one run of `make test` on a clean clone of c
 | Threshold after trim within 1 fC (stretch) | 9 to 11 fC | missed: 8.93 fC at ss, sample 2 | tt, ss, ff |
 | Threshold at code 64 before trim, signed (reported) | | -4.5 to 21.6 fC over the samples; 9.0 to 15.7 fC nominal | tt, ss, ff |
 | Threshold step between the trimmed code and the next | (reported) | 0.92 to 1.11 fC | tt, ss, ff, ss_cap_low |
-| Threshold of a 27 C trim at -20 C and 70 C (own aim) | 8 to 12 fC | 9.91 and 8.59 fC; all 8 samples 8.28 to 11.09 fC (trim record) | tt |
+| Threshold of a 27 C trim at -20 C and 70 C (own aim) | 8 to 12 fC | 9.91 and 8.59 fC; all 8 samples 8.28 to 11.09 fC (`make trim-record` on commit cd36937, same circuit) | tt |
 | Injector error measured as charge (own goal) | 0.5 fC | 0.03 to 0.08 fC | tt, ss, ff, ss_cap_low |
 | Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 0.19% (0.18% with low MIM) | ss, ss_cap_low |
 | ENC, estimate from .noise, 1 kHz to 1 MHz, 5 pF | 1500 e rms | 1017 to 1350 e rms | tt, ss, ff, ss_cap_low |

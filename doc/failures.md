@@ -101,3 +101,15 @@ With the input pair at L = 1 um, the threshold at code 61 rose above 12 fC at ss
 ## 25. Strobe return in a shortened slot
 
 With the co-simulated slot cut from 10 to 5 us, the baseline still sat 43.6 uV from rest at the next injection at ss, against a goal of 20 uV: the reset's small-signal decay takes about 1 us at ss, not the 0.34 us of the plan, since its current at low drain voltage is smaller than the replica's. The slot is 6.5 us, which leaves 14.9 uV at ss, and the detector pulse that measures the injector's charge comes a slot before the search starts.
+
+## 26. One-shot busy for 275 ns with high passives
+
+At ff, 70 C with resistors and MIM high, a crossing outside CI, the one-shot's hit lasts 145 ns and it re-arms 275 ns after level falls, so the discriminator bench's two level edges 250 ns apart give one hit. The timing chain is res_high_po into MIM, so its delay follows both passive corners, from 81 ns of hit at ss_cap_low to 145 ns here. It is not mended: each edge still gives at most one hit, the channel's pulse-pair resolution is 0.9 us or more, and a shorter chain would bring the hit at ss_cap_low near the 60 ns that the sequencer needs. The case is listed in signoff/pending.
+
+## 27. Planted schematic fault no longer reached the simulation
+
+The planted slip of the amplifier's cascode length in its schematic was caught by the stability row while the amplifier was a schematic. Once every channel row ran on the extracted core, the slip no longer reached any simulation. It is now planted in the amplifier's own configuration, where LVS finds the schematic and the drawn core apart, and the channel's circuit fault is a slip in the bias cell, caught by the DAC's drift row.
+
+## 28. Traps of the new benches
+
+A `save` list before a `.noise` analysis left the noise run with no data, so the noise bench saves all nodes before it. In ngspice control lines, `set x = "$&x"` with a variable named like the vector expands to nothing, and `alterparam` then fails; the hit-count bench names them apart. The channel bench's check that its idle runs drew the search's part first allowed 10 uV of difference at code 64, but the two runs settle differently by 15 to 20 uV at ff, so it failed a clean CI run; mismatch moves that figure by millivolts from part to part, and the check allows 100 uV.
