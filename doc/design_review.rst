@@ -96,7 +96,7 @@ the other blocks from their schematics with estimated wire loads.
      - Minor
      - Every step is timed on a clean clone.
      - The simulation-time record.
-     - Met: 19.3 minutes for the whole CI on a clean clone.
+     - Met: 19.8 minutes for the whole CI on a clean clone.
    * - R10
      - Figures disagreed between sections of the plan.
      - Minor
@@ -215,7 +215,7 @@ the other blocks from their schematics with estimated wire loads.
      - The co-simulated search uses a 5 us slot, and the threshold runs
        share one ngspice process.
      - A timed clean-clone CI, in the simulation-time record.
-     - Met: 19.3 minutes on 8 cores, on a machine where the first build's search ran about three times slower than where it was built.
+     - Met: 19.8 minutes on 8 cores, on a machine where the first build's search ran about three times slower than where it was built.
    * - R22
      - One code step is worth 0.8 to 1.1 fC near 10 fC, and the search's
        error is one-sided.

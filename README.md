@@ -25,7 +25,7 @@ The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subc
 
 ## 2. Results
 
-The next table gives the figures of one run of `make test` on a clean clone of commit 4de92a8 with an empty HOME (`signoff run signoff/channel.toml` ended SIGNOFF OPEN with only the rows of the model, the sequencer bench and the flow open, and `signoff run signoff/csa.toml` ended SIGNOFF PASS; 19.3 minutes on 8 cores). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise.
+The next table gives the figures of one run of `make test` on a clean clone of commit b704041 with the shared folder beside it and an empty HOME (`signoff run signoff/channel.toml` ended SIGNOFF OPEN with only the rows of the model, the sequencer bench and the flow open, and `signoff run signoff/csa.toml` ended SIGNOFF PASS; 19.8 minutes on 8 cores, on one of the slower machines of its kind). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|
