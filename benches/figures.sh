@@ -23,5 +23,5 @@ check_log() {
 
 # calc EXPRESSION: arithmetic in awk, ten significant digits
 calc() {
-  awk "BEGIN { printf \"%.10g\n\", $1 }"
+  awk "BEGIN { printf \"%.10g\n\", ($1) }"
 }

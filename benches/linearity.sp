@@ -9,6 +9,8 @@
 .control
 set num_threads=1
 save v(xdut.out)
+set wr_singlescale
+set wr_vecnames
 
 * peak output for each charge, one short run each
 set peaks = ( )
@@ -21,6 +23,11 @@ foreach charge 10 20 50 100 200 500 1000 1500 2000
   let height = peak - base
   echo "charge $charge fC: peak $&height V"
   set peaks = ( $peaks $&height )
+
+  * pulses of the datasheet
+  if ($charge = 10) or ($charge = 2000)
+    wrdata pulse_{$charge}fc.txt v(xdut.out)
+  end
 end
 
 * least-squares line through the peaks

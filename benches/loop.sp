@@ -44,6 +44,11 @@ iprobe 0 out dc 0 ac 0
 .control
 set num_threads=1
 .include tian.spice
+
+* loop gain of the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_phase
 .endc
 
 .end

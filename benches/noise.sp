@@ -36,6 +36,10 @@ set decision_gain = "$&decision_gain_uv_per_e"
 * output noise, 1 kHz to 1 MHz, each device's share kept
 save all
 noise v(xdut.out) iac dec 20 1k 1meg 1
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_out.txt onoise_spectrum
 setplot noise2
 let out_noise_uv = onoise_total*1e6
 let gain_uv_per_e = $gain
@@ -48,6 +52,8 @@ print all
 
 * noise of out - vth
 noise v(xdut.out, xdut.xcore.vth) iac dec 20 1k 1meg 1
+setplot noise3
+wrdata noise_decision.txt onoise_spectrum
 setplot noise4
 let decision_noise_uv = onoise_total*1e6
 let decision_gain_uv_per_e = $decision_gain

@@ -89,8 +89,8 @@ the other blocks from their schematics with estimated wire loads.
      - Model-agreement codes near the baseline compare nothing.
      - Minor
      - Codes 56 to 120.
-     - Model bench.
-     - Not built yet; listed in ``signoff/pending``.
+     - Model bench, row ``model_agreement``; it prints the codes it compares.
+     - Met: the largest difference is 0.42 fC over codes 56, 72, 88, 104 and 120 at tt.
    * - R9
      - The time table left out the build, the flow and the faults.
      - Minor
@@ -172,7 +172,10 @@ the other blocks from their schematics with estimated wire loads.
      - The model carries the pulse shape and the discriminator's
        threshold against amplitude.
      - Model bench at codes 56, 72, 88, 104 and 120.
-     - Not built yet; listed in ``signoff/pending``.
+     - Met: the model's reset is Isat (1 - exp(-v/(Isat Rrest))) and its
+       discriminator needs an overdrive from 0.08 mV at 1.1 mV of
+       threshold to 2.4 mV at 14 mV; the largest difference from the
+       transistors is 0.42 fC.
    * - R16
      - Coupling from the plate's route to the input adds charge that the
        capacitor reference cannot see.

@@ -113,3 +113,23 @@ The planted slip of the amplifier's cascode length in its schematic was caught b
 ## 28. Traps of the new benches
 
 A `save` list before a `.noise` analysis left the noise run with no data, so the noise bench saves all nodes before it. In ngspice control lines, `set x = "$&x"` with a variable named like the vector expands to nothing, and `alterparam` then fails; the hit-count bench names them apart. The channel bench's check that its idle runs drew the search's part first allowed 10 uV of difference at code 64, but the two runs settle differently by 15 to 20 uV at ff, so it failed a clean CI run; mismatch moves that figure by millivolts from part to part, and the check allows 100 uV.
+
+## 29. Timing check that could not fail
+
+The first timing script of the flow bench treated a non-zero result of OpenSTA's `check_setup` as a fault. The command returns 1 when the design is clean and 0 when it warns, and it never stops the session. It also lists the first synchroniser stages, which have no hold check by design, as unconstrained endpoints. The script now fails when `check_setup` returns 0 for clocks and loops, and checks itself that every register data pin, asynchronous pin and output has a setup path. A copy of the constraints without the `level` and `hit` bound now fails.
+
+## 30. Model rise fitted with one step of charge too many
+
+The model bench first fitted the amplifier's rise time constant with a loop whose time advanced in floating steps of 0.1 ns, so the 5 ns input pulse lasted 51 steps and delivered 2% more charge than the model does. The fit then gave 10.4 ns instead of 5.0 ns, the model's peaks fell 2% short of the amplifier's, and the model's thresholds sat up to 1.6 fC above the transistors' at code 120. The loop now counts steps, and the model's peak at 10 fC equals the amplifier's.
+
+## 31. Bench arithmetic that wrote files
+
+The benches' `calc` helper hands its expression to awk's `printf`, where a comparison with `>` is an output redirection: `calc "$low > 0"` wrote a file named 0 into the project's root instead of printing a truth value. The helper now puts the expression in parentheses.
+
+## 32. Model stepping, parameter path and part offsets
+
+The model's first time loop took 0.5 ns steps until a pulse had died away, about 1,100 steps for each charge, and 1,400 threshold trials took 75 s in Icarus. The steps now grow with the time since the charge once the output has peaked, and the same trials take 4 s with the same thresholds. A part's offset or step scale took effect only at the next code change or charge, and a parameter path over 64 characters lost its start; both are mended.
+
+## 33. Trim-yield bench slower than its aim
+
+The first yield bench took 16.6 minutes for 1000 virtual channels, against an aim of 15. Icarus passes a change of one array word to every port that reads the array, and the nets between each model and its sequencer were array words. It also keeps pending events in a list walked from its front, and parts that fire step on times of their own. The nets now stay inside each part, and parts are searched in groups of 50, which brought 1000 channels to about 5 to 9 minutes with the same figures.
