@@ -82,7 +82,7 @@ def statuses(table):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise TableError(f"{table}: cannot read the line {line!r}")
-        found[re.sub(r"^stretch: ", "", cells[0])] = cells[7]
+        found[cells[0]] = cells[7]
     return found
 
 
@@ -119,7 +119,9 @@ def table(pairs):
                 cells.append(span(here) if here else "")
             samples = [value for where, value, _ in measured if "sample" in where]
             netlist = measured[0][2] if measured else ""
-            words = status.get(re.sub(r"^stretch: ", "", about), "not in the run's table")
+            # signoff marks some stretch rows "stretch: " in its table
+            keys = ["stretch: " + about, about] if row.get("stretch") else [about]
+            words = next((status[key] for key in keys if key in status), "not in the run's table")
             lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells) +
                          f" | {span(samples) if samples else ''} | {row.get('unit', '')} | "
                          f"{source(row['figure'], netlist)} | {words} |")

@@ -90,13 +90,13 @@ the other blocks from their schematics with estimated wire loads.
      - Minor
      - Codes 56 to 120.
      - Model bench, row ``model_agreement``; it prints the codes it compares.
-     - Met: the largest difference is 0.42 fC over codes 56, 72, 88, 104 and 120 at tt.
+     - Met: the largest difference is 0.41 fC over codes 56, 72, 88, 104 and 120 at tt.
    * - R9
      - The time table left out the build, the flow and the faults.
      - Minor
      - Every step is timed on a clean clone.
      - The simulation-time record.
-     - Met: 19.8 minutes for the whole CI on a clean clone.
+     - Met: 26.1 minutes for the whole CI on a clean clone, with the model, the flow and their faults.
    * - R10
      - Figures disagreed between sections of the plan.
      - Minor
@@ -175,7 +175,7 @@ the other blocks from their schematics with estimated wire loads.
      - Met: the model's reset is Isat (1 - exp(-v/(Isat Rrest))) and its
        discriminator needs an overdrive from 0.08 mV at 1.1 mV of
        threshold to 2.4 mV at 14 mV; the largest difference from the
-       transistors is 0.42 fC.
+       transistors is 0.41 fC.
    * - R16
      - Coupling from the plate's route to the input adds charge that the
        capacitor reference cannot see.
@@ -218,7 +218,7 @@ the other blocks from their schematics with estimated wire loads.
      - The co-simulated search uses a 5 us slot, and the threshold runs
        share one ngspice process.
      - A timed clean-clone CI, in the simulation-time record.
-     - Met: 19.8 minutes on 8 cores, on a machine where the first build's search ran about three times slower than where it was built.
+     - Met: 26.1 minutes on 8 cores with the model, the flow and their faults added (19.8 before them), on a machine where the first build's search ran about three times slower than where it was built.
    * - R22
      - One code step is worth 0.8 to 1.1 fC near 10 fC, and the search's
        error is one-sided.

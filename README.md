@@ -21,11 +21,11 @@ tulip-anode is a charge-sensitive readout channel for one anode pad of the multi
  cinj_ref: 20 units of the Cf array's MIM, read by the tester to set the injector step
 ```
 
-The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subcircuit `spice/channel.spice` (the core `channel_core` with the amplifier's feedback return tied to its output), and the sequencer is SystemVerilog in `rtl/`. The amplifier core is drawn by `layout/csa.tcl` in Magic (figure `doc/csa_layout.png`), and every channel run simulates its extraction; the other blocks are schematics with the estimated wire loads of `spice/wire_loads.spice`. On transistors the sequencer runs inside ngspice through d_cosim on Icarus (`spice/sequencer_cosim.spice`).
+The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subcircuit `spice/channel.spice` (the core `channel_core` with the amplifier's feedback return tied to its output), and the sequencer is SystemVerilog in `rtl/`. The amplifier core is drawn by `layout/csa.tcl` in Magic (figure `doc/csa_layout.png`), and every channel run simulates its extraction; the other blocks are schematics with the estimated wire loads of `spice/wire_loads.spice`. On transistors the sequencer runs inside ngspice through d_cosim on Icarus (`spice/sequencer_cosim.spice`). The real-number model `rtl/channel_model.sv` takes its parameters from block runs at the same corner (`benches/model.sh`); it carries the sequencer's self-checking bench and the trim yield over virtual channels. The sequencer goes through the kit's stock OpenROAD flow by `benches/flow.sh` (settings in `flow/sequencer/`). The datasheet is `doc/datasheet.md`.
 
 ## 2. Results
 
-The next table gives the figures of one run of `make test` on a clean clone of commit b704041 with the shared folder beside it and an empty HOME (`signoff run signoff/channel.toml` ended SIGNOFF OPEN with only the rows of the model, the sequencer bench and the flow open, and `signoff run signoff/csa.toml` ended SIGNOFF PASS; 19.8 minutes on 8 cores, on one of the slower machines of its kind). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise.
+The next table gives the figures of one run of `make test` on a clean clone of commit e9e9f46 with the shared folder beside it and an empty HOME (`signoff run signoff/channel.toml` and `signoff run signoff/csa.toml` both ended SIGNOFF PASS; 26.1 minutes on 8 cores, on one of the slower machines of its kind). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|
@@ -35,7 +35,7 @@ The next table gives the figures of one run of `make test` on a clean clone of c
 | Threshold after trim within 1 fC (stretch) | 9 to 11 fC | missed: 8.93 fC at ss, sample 2 | tt, ss, ff |
 | Threshold at code 64 before trim, signed (reported) | | -4.5 to 21.6 fC over the samples; 9.0 to 15.7 fC nominal | tt, ss, ff |
 | Threshold step between the trimmed code and the next | (reported) | 0.92 to 1.11 fC | tt, ss, ff, ss_cap_low |
-| Threshold of a 27 C trim at -20 C and 70 C (own aim) | 8 to 12 fC | 9.91 and 8.59 fC; all 8 samples 8.28 to 11.09 fC (`make trim-record` on commit cd36937, same circuit) | tt |
+| Threshold of a 27 C trim at -20 C and 70 C (own rows) | 8 to 12 fC | 9.91 and 8.59 fC; all 8 samples 8.28 to 11.09 fC (`make trim-record` on commit cd36937, same circuit) | tt |
 | Injector error measured as charge (own goal) | 0.5 fC | 0.03 to 0.08 fC | tt, ss, ff, ss_cap_low |
 | Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 0.19% (0.18% with low MIM) | ss, ss_cap_low |
 | ENC, estimate from .noise, 1 kHz to 1 MHz, 5 pF | 1500 e rms | 1017 to 1350 e rms | tt, ss, ff, ss_cap_low |
@@ -51,9 +51,12 @@ The next table gives the figures of one run of `make test` on a clean clone of c
 | DAC step drift, -20 and 70 C against 27 C (own row) | 2% | 0.41% or less | tt, ss, ff |
 | Smallest DAC step over codes 32 to 127 (own row) | above 0 | 171 uV or more | mismatch samples |
 | Drawn amplifier: DRC, LVS, area | clean, match | clean, match, 180 x 80 um | |
-| Model agreement, sequencer bench and reset test, flow | see limits | not built yet | |
+| Model threshold against the transistors, codes 56 to 120 | 1 fC | 0.41 fC (model) | tt |
+| Trim yield, 200 virtual channels (own row) | 100% | 100%; 1000 channels in `doc/trim_yield.md`: 100%, 8.81 to 10.18 fC (model) | tt |
+| Sequencer bench around the model; unknown outputs after reset | 0; 0 | 0 failures; 0 unknown bits (Icarus) | |
+| Stock flow: routing violations, worst setup and hold slack, slow and fast, 5% derate | 0; 0 ns; 0 ns | 0; +4.39 ns; +0.153 ns | |
 
-Every figure not yet met or not built is listed in `signoff/pending`. The records outside CI are `doc/trim_record.md` (drift and code scan of the mismatch samples) and `doc/crossings.md`; `doc/design_review.rst` holds the review's findings and the runs that cover them.
+Every figure not yet met is listed in `signoff/pending`. The records outside CI are `doc/trim_record.md` (drift and code scan of the mismatch samples), `doc/crossings.md` and `doc/trim_yield.md`; `doc/design_review.rst` holds the review's findings and the runs that cover them.
 
 ## 3. Use
 
@@ -72,7 +75,10 @@ Records too long for CI, each written into `doc/` by its make target:
 | `make trim-record` | `doc/trim_record.md` | every mismatch sample at tt: trim at 27 C, thresholds at -20 C and 70 C, and the thresholds of the codes around the trimmed one |
 | `make crossings` | `doc/crossings.md` | each block's shortest bench at the crossings of the supply, temperature, process and passive ranges |
 | `make layout-png` | `doc/csa_layout.png` | the drawn amplifier core, through KLayout's Python module |
+| `make trim-yield` | `doc/trim_yield.md` | trim yield of 1000 virtual channels on the model |
+| `make plots` | `doc/plots/*.png` | the datasheet's curves, from a signoff run folder (RUN=...); installs matplotlib into a venv under build/ |
+| `make datasheet-table` | `doc/datasheet.md`, section 5 | the datasheet's table of rows from the whole signoff runs |
 
 ## 4. Tools
 
-The project needs the `signoff` command of this machine, which judges every row of the specification; only a run whose last line is SIGNOFF PASS is signed off. It also needs xschem, ngspice 45 with XSPICE, Icarus Verilog 12 or later, Magic, Python 3, GNU make and the sky130A kit under `PDK_ROOT`; KLayout draws the layout figure. `make` stops with a message when the kit or a tool is missing.
+The project needs the `signoff` command of this machine, which judges every row of the specification; only a run whose last line is SIGNOFF PASS is signed off. It also needs xschem, ngspice 45 with XSPICE, Icarus Verilog 12 or later, Magic, Python 3, GNU make and the sky130A kit under `PDK_ROOT`; the stock OpenROAD flow under `FLOW_HOME` with OpenROAD, Yosys and KLayout for the sequencer; KLayout also draws the layout figure. The plots need matplotlib, which `make plots` and `make test-plots` install from the package registry into a venv under `build/`. `make` stops with a message when the kit or a tool is missing.
