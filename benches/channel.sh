@@ -35,24 +35,9 @@ grep -q "^\.include $work/sequencer_cosim.spice" "$work/search_fixture.spice" ||
 # run NAME PARAMETERS SEQUENCER CONTROL: one ngspice process
 run() {
   local name=$1 parameters=$2 sequencer=$3 control=$4
-  {
-    echo "* channel bench, $name"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo ".include $root/benches/channel_fixture.spice"
-    echo ".include $sequencer"
-    echo ".param $parameters"
-    echo ".option klu method=gear"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "$control"
-    echo ".endc"
-    echo ".end"
-  } > "$work/$name.sp"
-  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) ||
-    { echo "error: ngspice failed in $name; see $work/$name.log" >&2; exit 1; }
-  check_log "$work/$name.log"
-  if grep -q 'time reversal' "$work/$name.log"; then
+  deck "$work" "$name" "$parameters" "$control" \
+    ".include $root/benches/channel_fixture.spice" ".include $sequencer" || exit 1
+  if grep -q 'time reversal' "$work/$name.log" "$work/$name.err"; then
     echo "error: the co-simulation stepped back in time in $name; see $work/$name.log" >&2
     exit 1
   fi

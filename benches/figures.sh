@@ -25,3 +25,30 @@ check_log() {
 calc() {
   awk "BEGIN { printf \"%.10g\n\", ($1) }"
 }
+
+# deck WORK NAME PARAMETERS CONTROL LINE...: write WORK/NAME.sp on this
+# corner's models and cells, with the given lines (includes, sources),
+# parameters and control lines, run it in WORK, and fail on an ngspice
+# error or a failed measure. The figures go to NAME.log and ngspice's
+# notes to NAME.err: written to one file, a note can land inside a
+# figure's line.
+deck() {
+  local work=$1 name=$2 parameters=$3 control=$4 line
+  shift 4
+  {
+    echo "* $name"
+    echo ".include ${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+    echo ".include ${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+    for line in "$@"; do echo "$line"; done
+    echo ".param $parameters"
+    echo ".option klu method=gear"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "$control"
+    echo ".endc"
+    echo ".end"
+  } > "$work/$name.sp"
+  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err") ||
+    { echo "error: ngspice failed in $name; see $work/$name.log and $name.err" >&2; return 1; }
+  check_log "$work/$name.log" && check_log "$work/$name.err"
+}

@@ -26,26 +26,11 @@ done
 compared="56 72 88 104 120"
 charges="10 20 50 200"
 
-# deck NAME FIXTURE PARAMETERS CONTROL [LINES]: write one deck and run it
-deck() {
-  local name=$1 fixture=$2 parameters=$3 control=$4 lines=${5:-}
-  {
-    echo "* model bench, $name"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo ".include $root/benches/$fixture"
-    [ -n "$lines" ] && echo "$lines"
-    echo ".param $parameters"
-    echo ".option klu method=gear"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "$control"
-    echo ".endc"
-    echo ".end"
-  } > "$work/$name.sp"
-  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) ||
-    { echo "error: ngspice failed in $name; see $work/$name.log" >&2; return 1; }
-  check_log "$work/$name.log"
+# block NAME FIXTURE PARAMETERS CONTROL [LINE...]: one block run
+block() {
+  local name=$1 fixture=$2 parameters=$3 control=$4
+  shift 4
+  deck "$work" "$name" "$parameters" "$control" ".include $root/benches/$fixture" "$@"
 }
 
 # throttle: at most six runs at once; together: wait for all of them,
@@ -118,7 +103,7 @@ meas tran upper_t when v(out)=upper fall=1
 meas tran lower_t when v(out)=lower fall=1
 let fall_v_per_us = 0.3*(top - base)/(lower_t - upper_t)*1e-6
 print peak2000_mv fall_v_per_us"
-deck amplifier model_amplifier.spice "qcharge=0" "$amplifier" &
+block amplifier model_amplifier.spice "qcharge=0" "$amplifier" &
 
 # DAC output over the codes, the discriminator on it
 dac=""
@@ -131,7 +116,7 @@ let dac_code${code}_mv = 1000*(v(vth) - v(vref))
 print dac_code${code}_mv
 destroy all"
 done
-deck dac model_threshold.spice "code=64 offset=0 amplitude=0" "$dac" \
+block dac model_threshold.spice "code=64 offset=0 amplitude=0" "$dac" \
   "vshape shape 0 0" &
 
 # the noise deck, on this corner's cells
@@ -140,7 +125,7 @@ sed -e "s|^\.include cells\.spice|.include $header\n.include $netlist|" \
   "$root/benches/noise.sp" > "$work/noise.sp"
 grep -q "^\.include $netlist" "$work/noise.sp" ||
   { echo "error: the noise deck no longer includes cells.spice" >&2; exit 1; }
-(cd "$work" && ngspice -b noise.sp > noise.log 2>&1 && check_log noise.log) ||
+(cd "$work" && ngspice -b noise.sp > noise.log 2> noise.err && check_log noise.log && check_log noise.err) ||
   { echo "error: ngspice failed in noise; see $work/noise.log" >&2; exit 1; } &
 together
 
@@ -148,18 +133,21 @@ csa_offset_mv=$(figure csa_offset_mv "$work/amplifier.log")
 
 # R and C from 1/Z = 1/R + jwC at 100 kHz, where the rise adds under
 # a hundredth; Isat = C dv/dt of the 2 pC fall
+low_real_z=$(figure low_real_z "$work/amplifier.log")
+low_imag_z=$(figure low_imag_z "$work/amplifier.log")
 read -r cf_pf rest_kohm < <(
-  awk -v re="$(figure low_real_z "$work/amplifier.log")" -v im="$(figure low_imag_z "$work/amplifier.log")" \
+  awk -v re="$low_real_z" -v im="$low_imag_z" \
     'BEGIN { w = 2*3.14159265358979*100e3; m = re*re + im*im
       if (re <= 0 || im >= 0) { print "error: the transimpedance at 100 kHz is not an RC" > "/dev/stderr"; exit 1 }
       printf "%.10g %.10g\n", -im/m/w*1e12, m/re*1e-3 }')
 [ -n "${cf_pf:-}" ] || exit 1
-saturation_na=$(calc "$cf_pf*1e-12*$(figure fall_v_per_us "$work/amplifier.log")*1e6*1e9")
+fall_v_per_us=$(figure fall_v_per_us "$work/amplifier.log")
+saturation_na=$(calc "$cf_pf*1e-12*$fall_v_per_us*1e6*1e9")
 
 # The rise time constant that gives the 10 fC pulse its peak, with the
 # model's equations: Cf du/dt = i - Ir(v), tr dv/dt = u - v
-rise_ns=$(awk -v cf="$cf_pf" -v rest="$rest_kohm" -v sat="$saturation_na" \
-  -v peak="$(figure peak10_mv "$work/amplifier.log")" '
+peak10_mv=$(figure peak10_mv "$work/amplifier.log")
+rise_ns=$(awk -v cf="$cf_pf" -v rest="$rest_kohm" -v sat="$saturation_na" -v peak="$peak10_mv" '
   function model_peak(rise,    u, v, step, top, i, vs, ir, dt) {
     dt = 0.1; vs = sat*1e-9*rest*1e3; u = 0; v = 0; top = 0
     for (step = 0; step < 5000; step++) {
@@ -184,17 +172,22 @@ rise_ns=$(awk -v cf="$cf_pf" -v rest="$rest_kohm" -v sat="$saturation_na" \
 enc_e=$(figure enc_decision_e "$work/noise.log")
 
 # DAC: least-squares line over codes 48 and up, about code 64
+points=""
+for code in $(seq 48 4 124) 127; do
+  value=$(figure "dac_code${code}_mv" "$work/dac.log")
+  points="$points$code $value
+"
+done
 read -r dac_step_mv dac_offset_mv < <(
-  for code in $(seq 48 4 124) 127; do
-    echo "$code $(figure "dac_code${code}_mv" "$work/dac.log")"
-  done | awk '{ n++; x = $1 - 64; sx += x; sy += $2; sxx += x*x; sxy += x*$2 }
+  printf '%s' "$points" | awk '{ n++; x = $1 - 64; sx += x; sy += $2; sxx += x*x; sxy += x*$2 }
     END { slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
           printf "%.10g %.10g\n", slope, (sy - slope*sx)/n }')
 for name in csa_offset_mv cf_pf rest_kohm rise_ns saturation_na enc_e dac_step_mv dac_offset_mv; do
   echo "$name = ${!name}"
 done
 for charge in $charges 2000; do
-  echo "peak${charge}_mv = $(figure "peak${charge}_mv" "$work/amplifier.log")"
+  value=$(figure "peak${charge}_mv" "$work/amplifier.log")
+  echo "peak${charge}_mv = $value"
 done
 
 # ----------------------------------------------------------------------
@@ -229,7 +222,8 @@ shape() {
 # The disc point takes the shape of the amplifier's pulse whose peak is
 # nearest the firing amplitude; the point nearest code 64 also measures
 # the delays with a pulse at twice that amplitude.
-gain=$(calc "$(figure peak20_mv "$work/amplifier.log")/20")
+peak20_mv=$(figure peak20_mv "$work/amplifier.log")
+gain=$(calc "$peak20_mv/20")
 timing=""
 for code in $table; do
   if [ -z "$timing" ] || [ "$(calc "($code - 64)^2 < ($timing - 64)^2")" = 1 ]; then timing=$code; fi
@@ -304,7 +298,7 @@ let rearm_ns = 1e9*(rearm_level + rearm_hit + abs(rearm_level - rearm_hit))/2
 print level_ns release_ns hit_ns width_ns rearm_ns"
   fi
   throttle
-  deck "disc_code$code" model_threshold.spice "code=$code offset=${csa_offset_mv}m amplitude=0" \
+  block "disc_code$code" model_threshold.spice "code=$code offset=${csa_offset_mv}m amplitude=0" \
     "$control" "$(shape "$work/shape$nearest.txt")" &
 done
 
@@ -315,24 +309,10 @@ for code in $compared; do
   low=$(calc "0.75*$estimate - 0.5")
   high=$(calc "1.25*$estimate + 1.5")
   [ "$(calc "$low > 0")" = 1 ] || low=0.1
-  {
-    echo "* model bench, channel thresholds at code $code"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo ".include $root/benches/channel_fixture.spice"
-    echo ".include $root/benches/channel_idle.spice"
-    echo ".param trim=$code inj_step=0.2 qcharge=0 tcharge=0.5u"
-    echo ".option klu method=gear"
-    echo ".control"
-    echo "set num_threads=1"
-    bisection "transistor_code$code" "$code" "$low" "$high" 8 "$SIGNOFF_TEMP"
-    echo ".endc"
-    echo ".end"
-  } > "$work/channel_code$code.sp"
   throttle
-  (cd "$work" && ngspice -b "channel_code$code.sp" > "channel_code$code.log" 2>&1 &&
-    check_log "channel_code$code.log") ||
-    { echo "error: ngspice failed in channel_code$code; see $work/channel_code$code.log" >&2; exit 1; } &
+  deck "$work" "channel_code$code" "trim=$code inj_step=0.2 qcharge=0 tcharge=0.5u" \
+    "$(bisection "transistor_code$code" "$code" "$low" "$high" 8 "$SIGNOFF_TEMP")" \
+    ".include $root/benches/channel_fixture.spice" ".include $root/benches/channel_idle.spice" &
 done
 together
 
@@ -361,7 +341,7 @@ together
 cat "$work/channel_model.par"
 
 iverilog -g2012 -Wall -s model_tb -o "$work/model_tb.vvp" \
-  "$root/rtl/channel_model.sv" "$root/benches/model_tb.sv"
+  "$root/rtl/channel_model.sv" "$root/benches/model_probe.sv" "$root/benches/model_tb.sv"
 (cd "$work" && vvp -n model_tb.vvp +model_parameters=channel_model.par > model_tb.log 2>&1) ||
   { echo "error: the model failed; see $work/model_tb.log" >&2; exit 1; }
 ! grep -q -i 'error\|fatal' "$work/model_tb.log" ||
@@ -399,7 +379,8 @@ echo "threshold_error_fc = ${worst#-}"
 bash "$root/benches/yield.sh" -n 200 -s 1 -p "$work/channel_model.par" \
   -m "$root/benches/model_mismatch.par" -o "$work/yield" > "$work/yield.out"
 for name in yield_pct code_min code_max trimmed_min_fc trimmed_max_fc trimmed_sigma_fc failures unfinished; do
-  echo "trim_$name = $(figure "$name" "$work/yield.out")"
+  value=$(figure "$name" "$work/yield.out")
+  echo "trim_$name = $value"
 done
 
 # ----------------------------------------------------------------------
@@ -413,12 +394,13 @@ plus=$(figure offset_plus3na_mv "$work/amplifier.log")
 offset_per_na=$(calc "($plus - $minus)/5")
 near=""
 for code in $(seq 40 126); do
-  if [ "$(calc "$(figure "model_code${code}_fc" "$work/model_tb.log") <= 10")" = 1 ] &&
-     [ "$(calc "$(figure "model_code$((code + 1))_fc" "$work/model_tb.log") > 10")" = 1 ]; then
+  below=$(figure "model_code${code}_fc" "$work/model_tb.log")
+  above=$(figure "model_code$((code + 1))_fc" "$work/model_tb.log")
+  if [ "$(calc "$below <= 10 && $above > 10")" = 1 ]; then
     near=$code
+    fc_per_mv=$(calc "($above - $below)/$dac_step_mv")
   fi
 done
 [ -n "$near" ] || { echo "error: no code of the model brackets 10 fC" >&2; exit 1; }
-fc_per_mv=$(calc "($(figure "model_code$((near + 1))_fc" "$work/model_tb.log") - $(figure "model_code${near}_fc" "$work/model_tb.log"))/$dac_step_mv")
 echo "leakage_offset_mv_per_na = $offset_per_na"
 echo "leakage_threshold_fc_per_na = $(calc "-1*($offset_per_na)*($fc_per_mv)")"

@@ -205,10 +205,12 @@ print residual_fc second_edge discharge_error_pct
 .end
 EOF
 
+# notes apart from the figures, so that none lands inside a figure's line
 log=$work/recovery.log
-(cd "$work" && ngspice -b recovery.sp > "$log" 2>&1) ||
-  { echo "error: ngspice failed; see $log" >&2; exit 1; }
+(cd "$work" && ngspice -b recovery.sp > "$log" 2> "$work/recovery.err") ||
+  { echo "error: ngspice failed; see $log and $work/recovery.err" >&2; exit 1; }
 check_log "$log"
+check_log "$work/recovery.err"
 
 # ----------------------------------------------------------------------
 # Figures

@@ -43,7 +43,8 @@ image=$folder/yield_tb_$channels.vvp
 log=$folder/yield_$channels.log
 
 iverilog -g2012 -Wall -s yield_tb -Pyield_tb.CHANNELS="$channels" -Pyield_tb.SEED="$seed" \
-  -o "$image" "$root/rtl/sequencer.sv" "$root/rtl/channel_model.sv" "$root/benches/yield_tb.sv" \
+  -o "$image" "$root/rtl/sequencer.sv" "$root/rtl/channel_model.sv" "$root/benches/model_probe.sv" \
+  "$root/benches/yield_tb.sv" \
   > "$folder/build_$channels.log" 2>&1 ||
   { cat "$folder/build_$channels.log" >&2; echo "error: the yield bench does not compile" >&2; exit 1; }
 status=0

@@ -30,13 +30,10 @@ module yield_tb #(
   localparam real HIGHEST  = 12.0;
   localparam real STRETCH  = 1.0;
 
-  // bisection: 160 fC over 2^12 is 0.04 fC
-  localparam real RANGE_FC         = 160.0;
-  localparam int  HALVINGS         = 12;
+  // bisection by the probe: 20 fC over 2^9 is 0.04 fC
+  localparam int  HALVINGS         = 9;
   localparam int  NOMINAL_HALVINGS = 24;
   localparam real SETTLE_NS        = 2000.0;
-  localparam real WINDOW_NS        = 1000.0;
-  localparam real QUIET_NS         = 10000.0;
 
   // ----------------------------------------------------------------------
   // Seeds
@@ -96,66 +93,7 @@ module yield_tb #(
   // Nominal part, noise off, for the mV per fC
   // ----------------------------------------------------------------------
 
-  logic       nominal_particle  = 1'b0;
-  real        nominal_fc        = 0.0;
-  logic [6:0] nominal_code      = 7'd64;
-  real        nominal_offset_mv = 0.0;
-  logic       nominal_level, nominal_hit;
-
-  channel_model #(.SEED(part_seed(SEED, CHANNELS, 1))) nominal (
-    .particle    (nominal_particle),
-    .particle_fc (nominal_fc),
-    .strobe      (1'b0),
-    .inject_fc   (0.0),
-    .code        (nominal_code),
-    .offset_mv   (nominal_offset_mv),
-    .step_scale  (1.0),
-    .noise_on    (1'b0),
-    .level       (nominal_level),
-    .hit         (nominal_hit)
-  );
-
-  // one detector pulse at the offset: fired when level is high before
-  // it or a hit follows within the window
-  task automatic nominal_trial(input real charge_fc, output bit fired);
-    bit already, seen;
-    nominal_fc = charge_fc;
-    #(SETTLE_NS);
-    already = nominal_level;
-    seen    = 1'b0;
-    nominal_particle = 1'b1;
-    fork
-      #(WINDOW_NS);
-      @(posedge nominal_hit) seen = 1'b1;
-    join_any
-    disable fork;
-    nominal_particle = 1'b0;
-    fired = already | seen;
-    #(QUIET_NS);
-  endtask
-
-  // The model takes up a new offset when its code or charge changes, so
-  // the code is stepped away and back first.
-  task automatic nominal_threshold(input real offset_mv, output real threshold_fc);
-    real low, high;
-    bit  fired;
-    nominal_offset_mv = offset_mv;
-    nominal_code      = 7'd63;
-    #100;
-    nominal_code      = 7'd64;
-    low  = 0.0;
-    high = RANGE_FC;
-    nominal_trial(low, fired);
-    if (fired) $fatal(1, "yield_tb: the nominal part fires with no charge at %.3f mV", offset_mv);
-    nominal_trial(high, fired);
-    if (!fired) $fatal(1, "yield_tb: the nominal part does not fire at %.1f fC", high);
-    repeat (NOMINAL_HALVINGS) begin
-      nominal_trial(0.5 * (low + high), fired);
-      if (fired) high = 0.5 * (low + high);
-      else       low  = 0.5 * (low + high);
-    end
-    threshold_fc = 0.5 * (low + high);
-  endtask
+  model_probe probe ();
 
   // Slope from code 64 and 0.5 mV below it, then again across 9 to
   // 11 fC about the offset that puts the threshold at 10 fC.
@@ -163,15 +101,17 @@ module yield_tb #(
 
   task automatic measure_slope;
     real below_fc, centre_mv, lower_fc, upper_fc, span_mv;
-    nominal_threshold(0.0, nominal_fc_code64);
-    nominal_threshold(-0.5, below_fc);
+    probe.threshold(7'd64, 0.0, 1.0, NOMINAL_HALVINGS, nominal_fc_code64);
+    probe.threshold(7'd64, -0.5, 1.0, NOMINAL_HALVINGS, below_fc);
+    if (below_fc <= 0.0)
+      $fatal(1, "yield_tb: the nominal part fires with no charge 0.5 mV below code 64");
     if (nominal_fc_code64 - below_fc <= 0.0)
       $fatal(1, "yield_tb: the nominal threshold does not rise with the offset");
     mv_per_fc = 0.5 / (nominal_fc_code64 - below_fc);
     centre_mv = (TEST_FC - nominal_fc_code64) * mv_per_fc;
     span_mv   = 1.0 * mv_per_fc;
-    nominal_threshold(centre_mv - span_mv, lower_fc);
-    nominal_threshold(centre_mv + span_mv, upper_fc);
+    probe.threshold(7'd64, centre_mv - span_mv, 1.0, NOMINAL_HALVINGS, lower_fc);
+    probe.threshold(7'd64, centre_mv + span_mv, 1.0, NOMINAL_HALVINGS, upper_fc);
     if (upper_fc - lower_fc <= 0.0)
       $fatal(1, "yield_tb: the nominal threshold does not rise with the offset near %.1f fC", TEST_FC);
     mv_per_fc = 2.0 * span_mv / (upper_fc - lower_fc);
@@ -188,17 +128,14 @@ module yield_tb #(
   // Icarus keeps pending instants in a list that every wait walks from
   // its front, and parts that fire step on instants of their own, so the
   // cost of parts searched together grows with the square of their
-  // number. Groups of GROUP parts are searched and bisected one after
-  // another instead, each on its own gated clock and particle net.
+  // number. Groups of GROUP parts are searched one after another
+  // instead, each on its own gated clock.
   localparam int GROUPS = (CHANNELS + GROUP - 1) / GROUP;
 
   logic clk      = 1'b0;
   logic clock_on = 1'b0;
   logic start    = 1'b0;
-  logic noise_on = 1'b1;
-  logic window   = 1'b0;
-  logic group_on       [GROUPS];
-  logic group_particle [GROUPS];
+  logic group_on [GROUPS];
 
   initial forever begin
     wait (clock_on);
@@ -206,9 +143,8 @@ module yield_tb #(
   end
 
   for (genvar group = 0; group < GROUPS; group++) begin : gate
-    logic clock, particle;
-    assign clock    = clk & group_on[group];
-    assign particle = group_particle[group];
+    logic clock;
+    assign clock = clk & group_on[group];
   end
 
   // Icarus offers a change of one array word to every port that reads
@@ -218,11 +154,8 @@ module yield_tb #(
   real        part_offset_mv [CHANNELS];
   real        part_scale     [CHANNELS];
   real        part_inject_fc [CHANNELS];
-  real        part_charge_fc [CHANNELS];
   logic [6:0] part_trim      [CHANNELS];
   logic       part_reset_n   [CHANNELS];
-  logic       part_seen      [CHANNELS];
-  logic       part_level     [CHANNELS];
   logic [6:0] part_code      [CHANNELS];
   logic [6:0] part_result    [CHANNELS];
   logic       part_busy      [CHANNELS];
@@ -233,14 +166,14 @@ module yield_tb #(
     logic [6:0] code, result;
 
     channel_model #(.SEED(part_seed(SEED, index, 1))) model (
-      .particle    (gate[index / GROUP].particle),
-      .particle_fc (part_charge_fc[index]),
+      .particle    (1'b0),
+      .particle_fc (0.0),
       .strobe      (strobe),
       .inject_fc   (part_inject_fc[index]),
       .code        (code),
       .offset_mv   (part_offset_mv[index]),
       .step_scale  (part_scale[index]),
-      .noise_on    (noise_on),
+      .noise_on    (1'b1),
       .level       (level),
       .hit         (hit)
     );
@@ -264,13 +197,10 @@ module yield_tb #(
       .result (result)
     );
 
-    assign part_level[index]  = level;
     assign part_code[index]   = code;
     assign part_result[index] = result;
     assign part_busy[index]   = busy;
     assign part_done[index]   = done;
-
-    always @(posedge hit) if (window) part_seen[index] = 1'b1;
   end
 
   // ----------------------------------------------------------------------
@@ -285,24 +215,15 @@ module yield_tb #(
       part_offset_mv[i] = part_offset_fc[i] * mv_per_fc;
       part_scale[i]     = 1.0 + 0.01 * step_sigma_pct * $dist_normal(seed, 0, 1000000) / 1.0e6;
       part_inject_fc[i] = TEST_FC * (1.0 + 0.01 * injection_sigma_pct * $dist_normal(seed, 0, 1000000) / 1.0e6);
-      part_charge_fc[i] = 0.0;
-      part_trim[i]      = 7'd63;
+      part_trim[i]      = 7'd64;
       part_reset_n[i]   = 1'b0;
-      part_seen[i]      = 1'b0;
     end
-    foreach (group_on[g]) begin
-      group_on[g]       = 1'b0;
-      group_particle[g] = 1'b0;
-    end
+    foreach (group_on[g]) group_on[g] = 1'b0;
   endtask
 
   bit finished [CHANNELS];
 
-  // The model takes up its offset when the code changes, so the trim
-  // pins step from 63 to 64 before the search.
   task automatic search(input int group, input int first, input int last);
-    noise_on = 1'b1;
-    for (int i = first; i <= last; i++) part_trim[i] = 7'd64;
     #(SETTLE_NS);
     clock_on = 1'b1;
     @(negedge clk);
@@ -331,48 +252,16 @@ module yield_tb #(
     clock_on = 1'b0;
   endtask
 
-  real low_fc  [CHANNELS];
-  real high_fc [CHANNELS];
-  bit  fired   [CHANNELS];
+  // each part's threshold at its trimmed code, noise off, by the probe
+  real part_threshold_fc [CHANNELS];
 
-  // one detector pulse on every part of the group at its own charge
-  task automatic trial(input int group, input int first, input int last);
-    #(SETTLE_NS);
+  // Icarus drops a hierarchical task's output into an array word, so the
+  // result goes through a scalar.
+  task automatic bisect(input int first, input int last);
+    real charge_fc;
     for (int i = first; i <= last; i++) begin
-      fired[i]     = part_level[i] === 1'b1;
-      part_seen[i] = 1'b0;
-    end
-    window                = 1'b1;
-    group_particle[group] = 1'b1;
-    #(WINDOW_NS);
-    window                = 1'b0;
-    group_particle[group] = 1'b0;
-    for (int i = first; i <= last; i++) fired[i] = fired[i] | part_seen[i];
-    #(QUIET_NS);
-  endtask
-
-  // A part that fires with no charge has its threshold at 0 fC; one that
-  // does not fire at the top of the range is recorded at the top.
-  task automatic bisect(input int group, input int first, input int last);
-    noise_on = 1'b0;
-    for (int i = first; i <= last; i++) part_charge_fc[i] = 0.0;
-    trial(group, first, last);
-    for (int i = first; i <= last; i++) begin
-      low_fc[i]  = 0.0;
-      high_fc[i] = fired[i] ? 0.0 : RANGE_FC;
-      part_charge_fc[i] = RANGE_FC;
-    end
-    trial(group, first, last);
-    for (int i = first; i <= last; i++)
-      if (!fired[i] && high_fc[i] > 0.0) low_fc[i] = RANGE_FC;
-    repeat (HALVINGS) begin
-      for (int i = first; i <= last; i++) part_charge_fc[i] = 0.5 * (low_fc[i] + high_fc[i]);
-      trial(group, first, last);
-      for (int i = first; i <= last; i++)
-        if (low_fc[i] < high_fc[i]) begin
-          if (fired[i]) high_fc[i] = part_charge_fc[i];
-          else          low_fc[i]  = part_charge_fc[i];
-        end
+      probe.threshold(part_trim[i], part_offset_mv[i], part_scale[i], HALVINGS, charge_fc);
+      part_threshold_fc[i] = charge_fc;
     end
   endtask
 
@@ -393,12 +282,12 @@ module yield_tb #(
     code_max        = 0;
     sum             = 0.0;
     square          = 0.0;
-    low             = RANGE_FC;
+    low             = 1.0e30;
     high            = 0.0;
     drawn_sum       = 0.0;
     drawn_square    = 0.0;
     for (int i = 0; i < CHANNELS; i++) begin
-      threshold = 0.5 * (low_fc[i] + high_fc[i]);
+      threshold = part_threshold_fc[i];
       drawn_sum    += part_offset_fc[i];
       drawn_square += part_offset_fc[i] * part_offset_fc[i];
       if (finished[i]) begin
@@ -446,7 +335,7 @@ module yield_tb #(
 
   initial begin
     load_mismatch();
-    wait (nominal.loaded === 1);
+    wait (probe.model.loaded === 1);
     $display("offset_sigma_fc = %.4f", offset_sigma_fc);
     $display("step_sigma_pct = %.4f", step_sigma_pct);
     $display("injection_sigma_pct = %.4f", injection_sigma_pct);
@@ -457,7 +346,7 @@ module yield_tb #(
       first = group * GROUP;
       last  = first + GROUP - 1 < CHANNELS ? first + GROUP - 1 : CHANNELS - 1;
       search(group, first, last);
-      bisect(group, first, last);
+      bisect(first, last);
     end
     report();
     $finish;

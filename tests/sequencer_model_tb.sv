@@ -105,12 +105,8 @@ module sequencer_model_tb;
     fired = fired | seen;
   endtask
 
-  // The model takes up a new offset only when its code or its charge
-  // changes, so the code is stepped away and back.
   task automatic reference_set(input int value, input real offset_mv);
     reference_offset_mv = offset_mv;
-    reference_code      = ~7'(value);
-    #100;
     reference_code      = 7'(value);
     #(SETTLE_CYCLES * CLOCK_NS);
   endtask

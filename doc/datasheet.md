@@ -34,9 +34,9 @@ The channel's pins are listed in the next table. Digital pins are 1.8 V CMOS.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| input | in | about 0.72 V at rest | anode pad; negative charge |
+| input | in | vref, 0.72 V at tt (model bench, amplifier block, run of commit e9e9f46) | anode pad; negative charge |
 | level | out | CMOS | high while the amplifier output is above the threshold |
-| hit | out | CMOS | one pulse of 81 to 145 ns for each rising edge of level |
+| hit | out | CMOS | one pulse for each rising edge of level, 81 to 133 ns wide over the four corners (row hit_width) and 145 ns at the crossing of ff with high passives (`doc/crossings.md`) |
 | code[6:0] | in | CMOS | threshold code, from the sequencer's code output |
 | strobe | in | CMOS | injection strobe; the rising edge injects the test charge |
 | inject_high, inject_low | in | 0.6 V and 0.6 V plus the test step | injector levels from the tester |
@@ -150,7 +150,7 @@ A tester trims each channel at the corner at which it is measured, as follows.
 3. Hold rst_n low until the bias has settled (1 us after the supply is up), then pulse start. The sequencer sets the code's bits from bit 6 down. For each bit it injects the test charge seven times, one strobe per 10 us slot, and keeps the bit set if at least four of the seven injections fire. An injection fires when level is already high as the strobe rises, or when a hit arrives within the strobe's high time plus the synchroniser's latency. The search takes 49 slots, about 0.5 ms.
 4. When done rises, read result[6:0] and write it to the trim pins. With busy low, the sequencer passes trim[6:0] to the DAC.
 
-The search keeps the largest code whose threshold lies below the test charge, so a trimmed threshold lies up to one code step below 10 fC. Near 10 fC one step is worth 0.9 to 1.1 fC of threshold.
+The search keeps the largest code whose threshold lies below the test charge, so a trimmed threshold lies up to one code step below 10 fC. Near 10 fC one step is worth 0.92 to 1.11 fC of threshold at the four corners (row step_near_threshold, channel bench in the whole signoff run of commit e9e9f46).
 
 ## 7. Trim yield
 
@@ -167,7 +167,7 @@ CI runs the same bench on 200 channels in the model bench, held at 100% by the r
 
 ## 8. Threshold against temperature and leakage
 
-The DAC's step is a resistor ratio times vref, so it changes by less than 0.5% from -20 to 70 C, and a 27 C trim holds. The drift of the nominal part at tt and of every mismatch sample is given in the next table.
+The DAC's step is a resistor ratio times vref, so it changes by 0.41% at most from -20 to 70 C against 27 C (row dac_step_drift, DAC bench at tt, ss and ff in the whole signoff run of commit e9e9f46), and a 27 C trim holds. The drift of the nominal part at tt and of every mismatch sample is given in the next table.
 
 The next table gives the threshold of a 27 C trim at the ends of the temperature range, from the channel bench on transistors.
 
@@ -225,4 +225,4 @@ The next table compares the model's threshold with the whole channel's on transi
 | 104 | 49.94 | 49.98 | +0.04 |
 | 120 | 64.33 | 64.71 | +0.38 |
 
-The model's peak equals the amplifier's at 10 fC by its fit, and falls short of it by 0.1% at 20 fC, 0.5% at 50 fC, 2% at 200 fC and 4% at 2 pC, so the model is meant for thresholds and trim, not for the gain of large pulses. It does not carry the amplifier's negative feedthrough at the start of a pulse (about 1 mV for 10 fC and 0.2 V for 2 pC, visible in the pulse plot), which never crosses the threshold.
+The model's peak equals the amplifier's at 10 fC by its fit, and falls short of it by 0.1% at 20 fC, 0.5% at 50 fC, 2% at 200 fC and 4% at 2 pC (the model in Icarus on these parameters against the amplifier block's peaks of the same run), so the model is meant for thresholds and trim, not for the gain of large pulses. It does not carry the amplifier's negative feedthrough at the start of a pulse (about 1 mV for 10 fC and 0.2 V for 2 pC in the linearity bench at tt of the same run, visible in the pulse plot), which never crosses the threshold.

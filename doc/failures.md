@@ -124,7 +124,7 @@ The model bench first fitted the amplifier's rise time constant with a loop whos
 
 ## 31. Bench arithmetic that wrote files
 
-The benches' `calc` helper hands its expression to awk's `printf`, where a comparison with `>` is an output redirection: `calc "$low > 0"` wrote a file named 0 into the project's root instead of printing a truth value. The helper now puts the expression in parentheses.
+The benches' `calc` function hands its expression to awk's `printf`, where a comparison with `>` is an output redirection: `calc "$low > 0"` wrote a file named 0 into the project's root instead of printing a truth value. The function now puts the expression in parentheses.
 
 ## 32. Model stepping, parameter path and part offsets
 
@@ -133,3 +133,11 @@ The model's first time loop took 0.5 ns steps until a pulse had died away, about
 ## 33. Trim-yield bench slower than its aim
 
 The first yield bench took 16.6 minutes for 1000 virtual channels, against an aim of 15. Icarus passes a change of one array word to every port that reads the array, and the nets between each model and its sequencer were array words. It also keeps pending events in a list walked from its front, and parts that fire step on times of their own. The nets now stay inside each part, and parts are searched in groups of 50, which brought 1000 channels to about 5 to 9 minutes with the same figures.
+
+## 34. Traps of the model bench
+
+Four slips of the model bench failed its first runs. `ac lin 2 100k 10meg` gave one point in ngspice, not two, and its control language has no `j()` for complex constants, so the transimpedance fit is now done in awk on the real and imaginary parts at 100 kHz. A `let const.name` from another plot fails unless the vector already exists in the const plot, so each bisection creates its vectors there first. The model's threshold bench bisected within a fixed 0 to 160 fC, and under the planted DAC fault, whose step is three times too large, code 111 no longer fired within it and the bench gave no figure; the range now doubles until the part fires. In Icarus, a hierarchical task's output into an array word was lost, so the yield bench takes each threshold through a scalar.
+
+## 35. Benches that worked round a mended model
+
+The model first took up a new part offset only at a code change or a charge. Once the model was mended to take it up at once, the sequencer bench and the yield bench still stepped the code away and back, with comments that described the old behaviour; both steps and comments are gone. The model's threshold bench and the yield bench each had their own copy of the detector-pulse trial and the bisection, and now share one probe, benches/model_probe.sv; the sequencer bench keeps its own, since it bisects with injections timed as the sequencer's votes.
