@@ -25,7 +25,7 @@ The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subc
 
 ## 2. Results
 
-The next table gives the figures of one run of `make test` on a clean clone of commit e9e9f46 with the shared folder beside it and an empty HOME (`signoff run signoff/channel.toml` and `signoff run signoff/csa.toml` both ended SIGNOFF PASS; 26.1 minutes on 8 cores, on one of the slower machines of its kind). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
+The next table gives the figures of one run of `make test` on a clean clone of commit e9e9f46 with the shared folder beside it and an empty HOME (`signoff run signoff/channel.toml` and `signoff run signoff/csa.toml` both ended SIGNOFF PASS; 26.1 minutes on 8 cores, on one of the slower machines of its kind; a second clean-clone run on commit 33ad858, after the review's changes to the benches, passed in 26.7 minutes). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|

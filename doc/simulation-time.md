@@ -2,7 +2,7 @@
 
 ## 1. Measurement
 
-The whole `.ci/run` on a clean clone of commit e9e9f46, with the shared folder beside it, an empty HOME and eight cores, took 26.1 minutes of wall time and 160 minutes of CPU time. Of that, `signoff run signoff/channel.toml` spent 19.2 minutes on its rows, 5.3 minutes on its three faults (the model fault reruns the whole model bench on the patched DAC) and some seconds on the rest, and `signoff/csa.toml` 0.3 minutes. The run before the model, the sequencer bench and the flow were added (commit b704041) took 19.8 minutes on the same machine, which is one of the slower ones of its kind: machines of this kind differ about three times in speed, so a fast one should take some 10 minutes. The next table gives the wall time of each bench's runs in the run on commit e9e9f46, from the file times of its run folders. Signoff runs more benches at once than there are cores, so a run's wall time is longer than its CPU time.
+The whole `.ci/run` on a clean clone of commit e9e9f46, with the shared folder beside it, an empty HOME and eight cores, took 26.1 minutes of wall time and 160 minutes of CPU time. Of that, `signoff run signoff/channel.toml` spent 19.2 minutes on its rows, 5.3 minutes on its three faults (the model fault reruns the whole model bench on the patched DAC) and some seconds on the rest, and `signoff/csa.toml` 0.3 minutes. A second clean-clone run, on commit 33ad858 (the same circuits, with the model's benches sharing one probe and the benches' ngspice notes written apart from their figures), took 26.7 minutes of wall time and 161 minutes of CPU time, 19.4 minutes of it on the rows and 5.7 on the faults; both configurations ended SIGNOFF PASS. The run before the model, the sequencer bench and the flow were added (commit b704041) took 19.8 minutes on the same machine, which is one of the slower ones of its kind: machines of this kind differ about three times in speed, so a fast one should take some 10 minutes. The next table gives the wall time of each bench's runs in the run on commit e9e9f46, from the file times of its run folders. Signoff runs more benches at once than there are cores, so a run's wall time is longer than its CPU time.
 
 | Bench or step | Runs | Minutes each, mean | Minutes each, largest | Minutes in all |
 |---|---|---|---|---|
