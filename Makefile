@@ -43,6 +43,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym | kit tools
 
 SEQUENCER  := $(BUILD)/sequencer
 COSIM_VOTES ?= 1
+# longest wait for a settled channel after start, in 20 MHz cycles
+COSIM_SETTLE_LIMIT ?= 1000
 
 .PHONY: sequencer test-sequencer test-cosim icarus
 sequencer: $(SEQUENCER)/sequencer_cosim.vvp
@@ -51,13 +53,20 @@ icarus:
 	@for tool in iverilog vvp; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed; Icarus Verilog 12 or later is needed for the sequencer" >&2; exit 1; }; done
 
-# votes of the co-simulated sequencer, rewritten only when they change
+# votes and settle limit of the co-simulated sequencer, rewritten only
+# when they change; the channel bench reads the limit
 $(SEQUENCER)/cosim_votes: FORCE
 	@mkdir -p $(@D)
 	@echo $(COSIM_VOTES) | cmp -s - $@ || echo $(COSIM_VOTES) > $@
 
-$(SEQUENCER)/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv $(SEQUENCER)/cosim_votes | icarus
+$(SEQUENCER)/cosim_settle_limit: FORCE
+	@mkdir -p $(@D)
+	@echo $(COSIM_SETTLE_LIMIT) | cmp -s - $@ || echo $(COSIM_SETTLE_LIMIT) > $@
+
+$(SEQUENCER)/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv $(SEQUENCER)/cosim_votes \
+  $(SEQUENCER)/cosim_settle_limit | icarus
 	iverilog -g2012 -Wall -s sequencer_cosim -Psequencer_cosim.VOTES=$(COSIM_VOTES) \
+	  -Psequencer_cosim.SETTLE_LIMIT_CYCLES=$(COSIM_SETTLE_LIMIT) \
 	  -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
 $(SEQUENCER)/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv | icarus
@@ -120,7 +129,7 @@ doc/csa_layout.png: $(LAYOUT)/csa.gds layout/png.py
 # measurement tests
 # ----------------------------------------------------------------------
 
-.PHONY: test-loop test-figures test-records test-recovery-probe test signoff
+.PHONY: test-loop test-figures test-records test-noise-shares test-recovery-probe test signoff
 test-figures:
 	bash tests/figures_test.sh
 
@@ -138,6 +147,9 @@ test-loop:
 
 test-records:
 	bash tests/trim_record_test.sh
+
+test-noise-shares:
+	bash tests/noise_shares_test.sh
 
 test-recovery-probe:
 	bash tests/recovery_probe_test.sh
@@ -271,7 +283,7 @@ test-plots: $(VENV)/matplotlib.stamp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all test-sequencer test-cosim test-loop test-figures test-records test-recovery-probe \
+test: all test-sequencer test-cosim test-loop test-figures test-records test-noise-shares test-recovery-probe \
   test-flow-figures test-mismatch-sigmas test-yield test-plots signoff
 
 signoff: all

@@ -63,6 +63,36 @@ echo "inj_step_v = $step"
 # A 10 fC detector pulse, then the search with one vote per step
 # ----------------------------------------------------------------------
 
+# The sequencer first waits for a settled channel, at most its settle
+# limit, then searches seven slots of 3.5 us. The run stops once done
+# rises, so a channel that settles at once costs no more than that.
+limit=$(cat "$root/build/sequencer/cosim_settle_limit") ||
+  { echo "error: build/sequencer/cosim_settle_limit is missing; run make" >&2; exit 1; }
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+done_level=$(calc "0.75*$vdd")
+
+# search_end START: the latest end in us of a search started at START us
+search_end() {
+  calc "$1 + $limit*0.05 + 8*3.5 + 2"
+}
+
+# result_lines: control lines that read the trimmed code and done at the
+# last point of a search run, where done has just passed three quarters
+# of the supply with the result bits that change on the same clock edge
+result_lines() {
+  cat <<EOF
+let last = length(time) - 1
+let high = v(vdd)[last]/2
+let done_v = v(done)[last]
+let code_trim = 0
+foreach bit 6 5 4 3 2 1 0
+  let result_v = v(result\$bit)[last]
+  let code_trim = code_trim + (result_v gt high)*2^\$bit
+end
+let search_done = done_v gt high
+EOF
+}
+
 # The injector's error is measured as charge: the output step of the
 # first injection against that of a 10 fC detector pulse at 0.5 us,
 # before the search starts, so that the switch's own charge and the
@@ -70,17 +100,12 @@ echo "inj_step_v = $step"
 # code 64 are read before that pulse.
 run search "trim=64 inj_step=$step qcharge=10f tcharge=0.5u" "$work/search_fixture.spice" "
 save v(xdut.out) v(xdut.xcore.vth) v(strobe) v(done) v(vdd) v(result6) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)
-tran 10n 47.5u 0 10n
-let high = v(vdd)[0]/2
-meas tran done_v find v(done) at=47.4u
+stop when v(done) > $done_level
+tran 10n $(search_end 5)u 0 10n
+$(result_lines)
 meas tran baseline find v(xdut.out) at=0.45u
 meas tran vth_code64 find v(xdut.xcore.vth) at=0.45u
 let above_baseline_v = vth_code64 - baseline
-let code_trim = 0
-foreach bit 6 5 4 3 2 1 0
-  meas tran result_v find v(result\$bit) at=47.4u
-  let code_trim = code_trim + (result_v gt high)*2^\$bit
-end
 let distance = 0
 foreach strobe 1 2 3 4 5 6 7
   meas tran strobe_t when v(strobe)=\$&high rise=\$strobe
@@ -97,7 +122,6 @@ meas tran injection_peak max v(xdut.out) from=\$&first_t to=\$&first_after_t
 meas tran detector_peak max v(xdut.out) from=0.5u to=0.9u
 let injected_fc = 10*(injection_peak - injection_base)/(detector_peak - baseline)
 let baseline_distance_uv = distance*1e6
-let search_done = done_v gt high
 print search_done code_trim baseline_distance_uv injected_fc above_baseline_v"
 [ "$(figure search_done "$work/search.log")" = 1 ] ||
   { echo "error: the search did not finish; see $work/search.log" >&2; exit 1; }
@@ -113,12 +137,40 @@ echo "inj_error_fc = $error"
 echo "inj_error_abs_fc = ${error#-}"
 
 # ----------------------------------------------------------------------
+# A trim from the supply ramp, on the nominal part at tt and ss
+# ----------------------------------------------------------------------
+
+# The supply ramps from zero over 10 us with no operating point, the
+# sequencer leaves reset 0.5 us after the ramp and starts 1 us after it,
+# as the datasheet's procedure does, and waits for the channel to settle.
+nominal=0
+grep -q '^\.param MC_MM_SWITCH=0' "$header" && nominal=1
+ramp=0
+if [ $nominal = 1 ] && { [ "${SIGNOFF_CORNER:-}" = tt ] || [ "${SIGNOFF_CORNER:-}" = ss ]; }; then
+  ramp=1
+  run ramp "trim=64 inj_step=$step qcharge=0 supply_start=0 reset_at=10.5u start_at=11u" \
+    "$work/search_fixture.spice" "
+save v(strobe) v(done) v(vdd) v(level) v(result6) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)
+stop when v(done) > $done_level
+tran 10n $(search_end 11)u 0 10n uic
+$(result_lines)
+meas tran first_t when v(strobe)=\$&high rise=1
+let first_strobe_us = first_t*1e6
+print search_done code_trim first_strobe_us"
+  [ "$(figure search_done "$work/ramp.log")" = 1 ] ||
+    { echo "error: the search from the supply ramp did not finish; see $work/ramp.log" >&2; exit 1; }
+  ramp_code=$(calc "int($(figure code_trim "$work/ramp.log") + 0.5)")
+  echo "code_ramp = $ramp_code"
+  echo "ramp_first_strobe_us = $(figure first_strobe_us "$work/ramp.log")"
+fi
+
+# ----------------------------------------------------------------------
 # Thresholds for detector pulses, the sequencer idle
 # ----------------------------------------------------------------------
 
-# The search keeps the largest code whose threshold lies below the test
-# charge, so the trimmed code's threshold sits in the last step below
-# 10 fC and its neighbour's in the first step above.
+# The search runs with the DAC half a step low, so the trimmed code's
+# threshold lies within half a step of the test charge and its upper
+# neighbour's about a step above it.
 neighbour=$((code < 127 ? code + 1 : code - 1))
 control="alterparam trim = 64
 reset
@@ -129,12 +181,16 @@ meas tran out_before find v(xdut.out) at=0.49u
 let idle_above_v = vth_before - out_before
 print idle_above_v
 destroy
-$(bisection trimmed "$code" 7.6 10.4 6 "$SIGNOFF_TEMP")
-$(bisection neighbour "$neighbour" 8.8 12.4 6 "$SIGNOFF_TEMP")"
+$(bisection trimmed "$code" 7.6 12.4 7 "$SIGNOFF_TEMP")
+$(bisection neighbour "$neighbour" 8.4 15.6 7 "$SIGNOFF_TEMP")"
+
+# threshold at the code of the trim from the supply ramp
+if [ $ramp = 1 ]; then
+  control="$control
+$(bisection ramp "$ramp_code" 6 14 8 "$SIGNOFF_TEMP")"
+fi
 
 # drift of the 27 C trim, on the nominal part at tt
-nominal=0
-grep -q '^\.param MC_MM_SWITCH=0' "$header" && nominal=1
 drift=0
 if [ "${CHANNEL_DRIFT:-0}" = 1 ] || { [ "${SIGNOFF_CORNER:-}" = tt ] && [ $nominal = 1 ]; }; then
   [ "${SIGNOFF_TEMP:-}" = 27 ] || { echo "error: the drift needs a 27 C trim" >&2; exit 1; }
@@ -142,6 +198,19 @@ if [ "${CHANNEL_DRIFT:-0}" = 1 ] || { [ "${SIGNOFF_CORNER:-}" = tt ] && [ $nomin
   control="$control
 $(bisection cold "$code" 2 18 8 -20)
 $(bisection hot "$code" 2 18 8 70)"
+fi
+
+# Leakage after trim: the thresholds at the trimmed code with 1 nA less
+# and 2 nA more detector leakage, on the nominal part at tt and ss
+leakage=0
+if [ $nominal = 1 ] && { [ "${SIGNOFF_CORNER:-}" = tt ] || [ "${SIGNOFF_CORNER:-}" = ss ]; }; then
+  leakage=1
+  control="$control
+alterparam ileak = -1n
+$(bisection leak_minus1 "$code" 5 15 8 "$SIGNOFF_TEMP")
+alterparam ileak = 3n
+$(bisection leak_plus3 "$code" 5 15 8 "$SIGNOFF_TEMP")
+alterparam ileak = 1n"
 fi
 
 # codes around the trimmed one
@@ -183,6 +252,22 @@ if [ $drift = 1 ]; then
   echo "threshold_cold_fc = $cold"
   echo "threshold_hot_fc = $hot"
   echo "drift_fc = $(calc "(($cold - $trimmed)^2 > ($hot - $trimmed)^2) ? $cold - $trimmed : $hot - $trimmed")"
+fi
+if [ $ramp = 1 ]; then
+  echo "threshold_ramp_fc = $(figure ramp_fc "$work/thresholds.log")"
+fi
+
+# the trimmed code's distance from each end of the code range
+echo "code_margin_low = $code"
+echo "code_margin_high = $((127 - code))"
+
+# slope of the threshold over -1, 1 and 3 nA, least squares
+if [ $leakage = 1 ]; then
+  minus1=$(figure leak_minus1_fc "$work/thresholds.log")
+  plus3=$(figure leak_plus3_fc "$work/thresholds.log")
+  echo "threshold_leak_minus1_fc = $minus1"
+  echo "threshold_leak_plus3_fc = $plus3"
+  echo "leakage_fc_per_na = $(calc "($plus3 - $minus1)/4")"
 fi
 for ((offset = -scan; offset <= scan; offset++)); do
   probe=$((code + offset))

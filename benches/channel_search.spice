@@ -12,12 +12,14 @@
 * most, every half period is sampled, so no edge is lost.
 vclock clock 0 sin({vdd/2} {vdd/2} 20meg 0 0 0)
 
-* reset held until the bias settles, start at 5 us, a slot after the
-* detector pulse that the channel bench sends first
-vreset reset_n 0 pwl(0 0 1u 0 1.002u {vdd})
-vstart start 0 pwl(0 0 5u 0 5.002u {vdd} 5.2u {vdd} 5.202u 0)
+* Reset held until the bias settles, start at 5 us, a slot after the
+* detector pulse that the channel bench sends first. A trim from the
+* supply ramp moves both behind the ramp.
+.param reset_at=1u start_at=5u
+vreset reset_n 0 pwl(0 0 {reset_at} 0 {reset_at+2n} {vdd})
+vstart start 0 pwl(0 0 {start_at} 0 {start_at+2n} {vdd} {start_at+0.2u} {vdd} {start_at+0.202u} 0)
 
 xsequencer clock reset_n start level hit trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + code_drive6 code_drive5 code_drive4 code_drive3 code_drive2 code_drive1 code_drive0
 + strobe_drive busy done result6 result5 result4 result3 result2 result1 result0
-+ vdd 0 sequencer_loop
++ half_drive vdd 0 sequencer_loop

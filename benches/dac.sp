@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* dac.sp    DAC step, drift, linearity, settling and loop
+* dac.sp    DAC step, drift, linearity, settling, loop and half step
 * ----------------------------------------------------------------------
 
 .include ../build/xschem/dac.spice
@@ -27,6 +27,11 @@ rcode4 drive4 code4 1k
 rcode5 drive5 code5 1k
 rcode6 drive6 code6 1k
 
+* half: low, then high from 3 us to 4 us; low in every operating point
+* but the half-step one
+vhalf drive_half 0 dc 0 pulse(0 {vdd} 3u 2n 2n 1u 10u)
+rhalf drive_half half 1k
+
 * bias cell, its other outputs on stand-ins for the diodes that they feed
 xbias vref bias_amp bias_reset bias_disc bias_dac_source bias_dac_sink vdd_bias 0 bias
 xamp_diode bias_amp bias_amp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1
@@ -50,10 +55,10 @@ itest 0 vth dc 0
 idisturb 0 bias_dac_source pulse(0 50n 1.3u 10n 10n 10u 20u)
 
 xdac code6 code5 code4 code3 code2 code1 code0 vref bias_dac_source bias_dac_sink
-+ vth vdd 0 dac
++ vth half vdd 0 dac
 
 * estimated wire loads of the channel's nets, those outside this bench grounded
-xwires 0 0 vref vth 0 0 0 0 0 0 code6 code5 code4 code3 code2 code1 code0
+xwires 0 0 vref vth 0 0 0 0 0 0 code6 code5 code4 code3 code2 code1 code0 half
 + bias_amp bias_reset bias_disc bias_dac_source bias_dac_sink 0 channel_wires
 
 * tight tolerances: one step is 180 uV, the settling band 20 uV
@@ -66,13 +71,13 @@ set num_threads=1
 set own_temp = $temp
 
 * ----------------------------------------------------------------------
-* settling, supply current and loop response
+* settling, supply current, loop response and the half input's glitch
 * ----------------------------------------------------------------------
 
 * the transient runs at a looser tolerance than the operating points
 save v(vdd) v(vth) v(xdac.string_gate) i(vsupply)
 option reltol=1e-5 vntol=1e-9
-tran 10n 2.8u 0 20n
+tran 10n 5u 0 20n
 option reltol=1e-6 vntol=1e-10
 * A measure that fails leaves its vector undefined. The lets that use it
 * then fail, and the single print at the end prints nothing.
@@ -99,6 +104,26 @@ let dac_supply_ua = -1e6*supply_current
 let gate_shift_mv = 1e3*(gate_after - gate_before)
 let loop_overshoot_pct = 100*(gate_peak - gate_after)/(gate_after - gate_before)
 let supply = v(vdd)[0]
+
+* half at code 63: up at 3 us, down at 4 us; settled within 5 uV of the
+* level 0.95 us after each edge
+meas tran half_low_before find v(vth) at=2.99u
+meas tran half_high_level find v(vth) at=3.95u
+meas tran half_low_after find v(vth) at=4.95u
+let deviation_half_up = abs(v(vth) - half_high_level)
+let deviation_half_down = abs(v(vth) - half_low_after)
+meas tran half_kick_up max deviation_half_up from=3u to=3.95u
+meas tran half_kick_down max deviation_half_down from=4u to=4.95u
+meas tran half_last_up when deviation_half_up=5u cross=last from=3u to=3.95u
+meas tran half_last_down when deviation_half_down=5u cross=last from=4u to=4.95u
+let half_settle_ns = 1e9*max(half_last_up - 3u, half_last_down - 4u)
+let half_glitch_uv = 1e6*max(half_kick_up, half_kick_down)
+let half_tran_uv = 1e6*(half_low_before - half_high_level)
+let half_return_uv = 1e6*abs(half_low_after - half_low_before)
+set half_settle_text = "$&half_settle_ns"
+set half_glitch_text = "$&half_glitch_uv"
+set half_tran_text = "$&half_tran_uv"
+set half_return_text = "$&half_return_uv"
 set settle_text = "$&settle_ns"
 set disturb_text = "$&disturb_uv"
 set kick_text = "$&kick_mv"
@@ -161,8 +186,9 @@ let output_kohm = 1e-3*(vth_loaded - decoded[3])/10n
 * ----------------------------------------------------------------------
 
 * No current flows in the switch tree at DC, so one operating point gives
-* every code's level as its tap; tap 50 is vref itself. The corner's own
-* temperature is run again only when it is none of the three.
+* every code's level as its tap; tap 50 sits on vref through tie_low. The
+* corner's own temperature is run again only when it is none of the
+* three.
 let lsb_at = vector(4)
 let vref_at = vector(4)
 let string_at = vector(4)
@@ -181,18 +207,12 @@ foreach temperature 27 -20 70 $own_temp
   setplot const
   let taps = vector(128)
   let k = 0
-  while k lt 50
-    let taps[k] = "{$opplot}.xdac.t[$&k]"
-    let k = k + 1
-  end
-  let taps[50] = {$opplot}.vref
-  let k = 51
   while k lt 128
     let taps[k] = "{$opplot}.xdac.t[$&k]"
     let k = k + 1
   end
   let lsb_at[m] = (taps[127] - taps[0])/127
-  let vref_at[m] = taps[50]
+  let vref_at[m] = {$opplot}.vref
   let string_at[m] = @m.xdac.xsource_out.msky130_fd_pr__pfet_01v8_lvt[id]
   let here = $temperature
   if abs(here - own) lt 0.01
@@ -202,12 +222,28 @@ foreach temperature 27 -20 70 $own_temp
       let sink_current = @m.xdac.xsink_out.msky130_fd_pr__nfet_01v8[id]
       let tail_feed = @m.xbias.xmok.msky130_fd_pr__pfet_01v8_lvt[id]
       let reference_share = @m.xbias.xmos.msky130_fd_pr__nfet_01v8[id]
-      let reference_offset = {$opplot}.bias_dac_source - taps[50]
+      let reference_offset = {$opplot}.bias_dac_source - vref_at[m]
       let tail_level = {$opplot}.xdac.tail
+      let tie_low_offset = taps[50] - vref_at[m]
     end
   end
   let m = m + 1
 end
+
+* every tap again with half high, at the corner's own temperature
+option temp = $own_temp
+alter vhalf dc = $vhigh
+op
+set opplot = $curplot
+setplot const
+let half_taps = vector(128)
+let k = 0
+while k lt 128
+  let half_taps[k] = "{$opplot}.xdac.t[$&k]"
+  let k = k + 1
+end
+let tie_high_offset = {$opplot}.xdac.half_tap - {$opplot}.vref
+alter vhalf dc = 0
 
 * vref moves with temperature in the bias cell, so equal levels would
 * mean that the temperature never changed
@@ -254,6 +290,16 @@ while n lt 4
 end
 let decode_error_uv = 1e6*vecmax(abs(decoded - expected))
 
+* half step: every tap's fall with half high, over the step; tap 50's
+* offset from vref through tie_low (none before the half input), and
+* half_tap's through tie_high
+let half_shift = own_taps - half_taps
+let half_step_lsb = mean(half_shift)/lsb
+let half_step_min_lsb = vecmin(half_shift)/lsb
+let half_step_max_lsb = vecmax(half_shift)/lsb
+let tie_low_uv = 1e6*tie_low_offset
+let tie_high_uv = 1e6*tie_high_offset
+
 * string current, top against bottom, whose difference flows into vref
 let source_current = abs(string_at[own_index])
 let string_ua = 1e6*source_current
@@ -272,6 +318,10 @@ let kick_mv = $kick_text
 let step_uv = $step_text
 let gate_shift_mv = $gate_shift_text
 let loop_overshoot_pct = $overshoot_text
+let half_settle_ns = $half_settle_text
+let half_glitch_uv = $half_glitch_text
+let half_tran_uv = $half_tran_text
+let half_return_uv = $half_return_text
 
 * One print for every figure: where any of them is missing, ngspice
 * prints none.
@@ -281,5 +331,7 @@ print lsb_uv vth_code0_mv vth_code127_mv dnl_lsb inl_lsb min_step_uv
 + string_ua string_cold_ua string_hot_ua imbalance_pct reference_share_ua
 + reference_offset_mv tail_v supply_ua settle_ns disturb_uv kick_mv step_uv
 + gate_shift_mv loop_overshoot_pct
++ half_step_lsb half_step_min_lsb half_step_max_lsb tie_low_uv tie_high_uv
++ half_settle_ns half_glitch_uv half_tran_uv half_return_uv
 .endc
 .end

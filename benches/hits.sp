@@ -6,20 +6,21 @@
 .include part.spice
 .include trim_pins.spice
 
-* detector pulses of 5 ns, as the detector model's; singles in the first
-* run, a pair of 20 fC pulses in each later run
-.param per_charge=-1/5n singles=1 pairs=0 pair_at=0.2u spacing=1u
+* detector pulses of 5 ns, as the detector model's; singles in one run,
+* a pair of equal pulses in each later run
+.param per_charge=-1/5n singles=1 pairs=0 pair_charge=20f pair_at=0.3u spacing=1u
 
-* singles, largest last, each 0.5 us or more after the last level edge
+* singles, largest last, each 2 us or more before the next
 isingle12   0 input pulse(0 {12f*per_charge*singles}  0.8u  0.5n 0.5n 4.5n 1)
-isingle20   0 input pulse(0 {20f*per_charge*singles}  3.8u  0.5n 0.5n 4.5n 1)
-isingle100  0 input pulse(0 {100f*per_charge*singles} 6u   0.5n 0.5n 4.5n 1)
-isingle500  0 input pulse(0 {500f*per_charge*singles} 10.6u 0.5n 0.5n 4.5n 1)
-isingle2000 0 input pulse(0 {2p*per_charge*singles}   19.4u 0.5n 0.5n 4.5n 1)
+isingle20   0 input pulse(0 {20f*per_charge*singles}  2.8u  0.5n 0.5n 4.5n 1)
+isingle100  0 input pulse(0 {100f*per_charge*singles} 4.8u  0.5n 0.5n 4.5n 1)
+isingle200  0 input pulse(0 {200f*per_charge*singles} 6.8u  0.5n 0.5n 4.5n 1)
+isingle500  0 input pulse(0 {500f*per_charge*singles} 8.8u  0.5n 0.5n 4.5n 1)
+isingle2000 0 input pulse(0 {2p*per_charge*singles}   11.8u 0.5n 0.5n 4.5n 1)
 
 * pair
-ifirst  0 input pulse(0 {20f*per_charge*pairs} {pair_at} 0.5n 0.5n 4.5n 1)
-isecond 0 input pulse(0 {20f*per_charge*pairs} {pair_at+spacing} 0.5n 0.5n 4.5n 1)
+ifirst  0 input pulse(0 {pair_charge*per_charge*pairs} {pair_at} 0.5n 0.5n 4.5n 1)
+isecond 0 input pulse(0 {pair_charge*per_charge*pairs} {pair_at+spacing} 0.5n 0.5n 4.5n 1)
 
 * gear integration: the trapezoidal rule rings on the one-shot's logic
 .option method=gear klu
@@ -28,26 +29,22 @@ isecond 0 input pulse(0 {20f*per_charge*pairs} {pair_at+spacing} 0.5n 0.5n 4.5n 
 set num_threads=1
 save v(hit) v(level) v(vdd) v(xdut.out) v(xdut.xcore.vth)
 
-* The untrimmed threshold spreads over some 10 fC between the corners,
-* so the runs take the code that sets the DAC about 1.9 mV (8 fC at the
-* charge gain near threshold) above the baseline, with the DAC's nominal
-* 0.185 mV step, as a trim would.
-op
-let above64 = v(xdut.xcore.vth) - v(xdut.out)
-let chosen = 64 + floor((1.9e-3 - above64)/0.185e-3 + 0.5)
-let chosen = (chosen + abs(chosen))/2
-let chosen = (chosen + 127 - abs(chosen - 127))/2
-set code_chosen = "$&chosen"
-echo "hits_code = $code_chosen"
-alterparam code = $code_chosen
-reset
+* ----------------------------------------------------------------------
+* Threshold where a trim would set it
+* ----------------------------------------------------------------------
+
+.include trim_code.spice
 
 * ----------------------------------------------------------------------
 * Single pulses
 * ----------------------------------------------------------------------
 
+alterparam singles = 1
+alterparam pairs = 0
+reset
+
 * steps of 5 ns at most keep the one-shot's logic resolved
-tran 10n 38.5u 0 5n
+tran 10n 18u 0 5n
 
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let hit_high = v(hit) gt half
@@ -56,7 +53,7 @@ let points = length(hit_high)
 let hit_rising = (hit_high[1,points-1] - hit_high[0,points-2]) gt 0.5
 let level_rising = (level_high[1,points-1] - level_high[0,points-2]) gt 0.5
 let edge_time = time[1,points-1]
-let failed = 0
+let failed = $trim_code_failed
 
 * no charge: a quiet window before the first pulse
 let quiet = edge_time lt 0.6u
@@ -66,20 +63,10 @@ let levels_0fc = mean(level_rising*quiet)*(points-1)
 * Each window runs from 0.2 us before its pulse to 0.2 us before the
 * next. Level must rise within 1 us and fall 0.3 us before the window
 * ends, so that its falling edge lies well inside the count.
-let starts = vector(5)
-let starts[0] = 0.8u
-let starts[1] = 3.8u
-let starts[2] = 6u
-let starts[3] = 10.6u
-let starts[4] = 19.4u
-let ends = vector(5)
-let ends[0] = 3.6u
-let ends[1] = 5.8u
-let ends[2] = 10.4u
-let ends[3] = 19.2u
-let ends[4] = 38.5u
+compose starts values 0.8u 2.8u 4.8u 6.8u 8.8u 11.8u
+compose ends values 2.6u 4.6u 6.6u 8.6u 11.6u 18u
 set index = 0
-foreach charge 12 20 100 500 2000
+foreach charge 12 20 100 200 500 2000
   let pulse_at = starts[$index]
   let window_end = ends[$index]
   let rise_from = pulse_at - 0.1u
@@ -108,81 +95,105 @@ set failed = "$&failed"
 * Pulse pairs
 * ----------------------------------------------------------------------
 
-* Two hits mean that the pair is resolved. The widest and the narrowest
-* spacing are run first and must differ, then five halvings of the
-* bracket between them give the resolution within 50 ns.
+* Two hits mean that the pair is resolved. For each charge the widest
+* and the narrowest spacing are run first and must differ, then six
+* halvings of the bracket between them give the resolution within a
+* sixty-fourth of it. A run with no hit or more than two is a miscount.
 alterparam singles = 0
 alterparam pairs = 1
 set miscounts = 0
-set narrow = 500
-set wide = 2100
-set step = 0
-while $step lt 7
-  if $step eq 0
-    set spacing = $wide
+foreach charge 20 200 2000
+  let charge_c = $charge*1e-15
+  alterparam pair_charge = $&charge_c
+  set narrow = 30
+  if $charge eq 2000
+    set wide = 2500
   else
-    if $step eq 1
-      set spacing = $narrow
-    else
-      let middle = ($narrow + $wide)/2
-      set spacing = "$&middle"
-    end
+    set wide = 1000
   end
-  let spacing_s = $spacing*1e-9
-  alterparam spacing = $&spacing_s
-  reset
-  let stop = 0.2u + $spacing*1n + 0.6u
-  tran 10n $&stop 0 5n
-  let half = 0.5*v(vdd)[length(v(vdd))-1]
-  let hit_high = v(hit) gt half
-  let points = length(hit_high)
-  let hit_rising = (hit_high[1,points-1] - hit_high[0,points-2]) gt 0.5
-  let edge_time = time[1,points-1]
-  let hits = mean(hit_rising)*(points-1)
-  echo "pair spaced $spacing ns: $&hits hits"
-  let wrong = (hits lt 0.5) + (hits gt 2.5)
-  let miscounts = $miscounts + wrong
-  set miscounts = "$&miscounts"
-  let resolved = hits gt 1.5
-  if $step eq 0
-    set wide_resolved = "$&resolved"
-  else
-    if $step eq 1
-      set narrow_resolved = "$&resolved"
+  set bracket = "$wide"
+  set step = 0
+  while $step lt 8
+    if $step eq 0
+      set spacing = $wide
     else
-      if resolved
-        set wide = $spacing
+      if $step eq 1
+        set spacing = $narrow
       else
-        set narrow = $spacing
+        let middle = ($narrow + $wide)/2
+        set spacing = "$&middle"
       end
     end
+    let spacing_s = $spacing*1e-9
+    alterparam spacing = $&spacing_s
+    reset
+    let stop = 0.3u + $spacing*1n + 0.6u
+    tran 10n $&stop 0 5n
+    let half = 0.5*v(vdd)[length(v(vdd))-1]
+    let hit_high = v(hit) gt half
+    let points = length(hit_high)
+    let hit_rising = (hit_high[1,points-1] - hit_high[0,points-2]) gt 0.5
+    let hits = mean(hit_rising)*(points-1)
+    echo "pair of $charge fC spaced $spacing ns: $&hits hits"
+    let wrong = (hits lt 0.5) + (hits gt 2.5)
+    let miscounts = $miscounts + wrong
+    set miscounts = "$&miscounts"
+    let resolved = hits gt 1.5
+    if $step eq 0
+      let failed_now = $failed + (1 - resolved)
+      set failed = "$&failed_now"
+    else
+      if $step eq 1
+        let failed_now = $failed + resolved
+        set failed = "$&failed_now"
+      else
+        if resolved
+          set wide = $spacing
+        else
+          set narrow = $spacing
+        end
+      end
+    end
+    let step = $step + 1
+    set step = "$&step"
   end
-  let step = $step + 1
-  set step = "$&step"
+  set resolution_$charge = "$wide"
+  let resolution_step = ($bracket - 30)/64
+  set resolution_step_$charge = "$&resolution_step"
 end
-let failed = $failed + (1 - $wide_resolved) + $narrow_resolved
 
 let hits_0fc = $hits_0
 let levels_0fc = $levels_0
 let hits_12fc = $hits_12
 let hits_20fc = $hits_20
 let hits_100fc = $hits_100
+let hits_200fc = $hits_200
 let hits_500fc = $hits_500
 let hits_2000fc = $hits_2000
-let pair_resolution_ns = $wide
-let pair_step_ns = (2100 - 500)/32
+let pair_resolution_20fc_ns = $resolution_20
+let pair_resolution_200fc_ns = $resolution_200
+let pair_resolution_2000fc_ns = $resolution_2000
+let pair_step_20fc_ns = $resolution_step_20
+let pair_step_200fc_ns = $resolution_step_200
+let pair_step_2000fc_ns = $resolution_step_2000
 let pair_miscounts = $miscounts
+let failed_measures = $failed
 echo "hits_0fc = $&hits_0fc"
 echo "levels_0fc = $&levels_0fc"
 echo "hits_12fc = $&hits_12fc"
 echo "hits_20fc = $&hits_20fc"
 echo "hits_100fc = $&hits_100fc"
+echo "hits_200fc = $&hits_200fc"
 echo "hits_500fc = $&hits_500fc"
 echo "hits_2000fc = $&hits_2000fc"
-echo "pair_resolution_ns = $&pair_resolution_ns"
-echo "pair_step_ns = $&pair_step_ns"
+echo "pair_resolution_20fc_ns = $&pair_resolution_20fc_ns"
+echo "pair_resolution_200fc_ns = $&pair_resolution_200fc_ns"
+echo "pair_resolution_2000fc_ns = $&pair_resolution_2000fc_ns"
+echo "pair_step_20fc_ns = $&pair_step_20fc_ns"
+echo "pair_step_200fc_ns = $&pair_step_200fc_ns"
+echo "pair_step_2000fc_ns = $&pair_step_2000fc_ns"
 echo "pair_miscounts = $&pair_miscounts"
-echo "failed_measures = $&failed"
+echo "failed_measures = $&failed_measures"
 .endc
 
 .end

@@ -15,6 +15,7 @@
 * code 64, the strobe from the sequencer's output
 xcode code_drive6 code_drive5 code_drive4 code_drive3 code_drive2 code_drive1 code_drive0
 + code_pins value=64
+vhalf half_drive 0 0
 vstrobe strobe_drive 0 pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0)
 
 .control

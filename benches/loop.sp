@@ -30,12 +30,13 @@ rcode3 code_drive3 code3 1k
 rcode2 code_drive2 code2 1k
 rcode1 code_drive1 code1 1k
 rcode0 code_drive0 code0 1k
+rhalf half_drive half 1k
 rstrobe strobe_drive strobe 1k
 clevel level 0 5f
 chit hit 0 5f
 
-xdut input level hit code6 code5 code4 code3 code2 code1 code0 strobe
-+ inject_high inject_low out fb vdd 0 channel_core
+xdut input level hit code6 code5 code4 code3 code2 code1 code0
++ half strobe inject_high inject_low out fb vdd 0 channel_core
 
 * probe
 vprobe out fb dc 0 ac 0

@@ -24,7 +24,7 @@ for tool in ngspice iverilog vvp; do
 done
 
 compared="56 72 88 104 120"
-charges="10 20 50 200"
+charges="10 20 50 100 200"
 
 # block NAME FIXTURE PARAMETERS CONTROL [LINE...]: one block run
 block() {
@@ -49,8 +49,8 @@ together() {
 # Amplifier, DAC and noise
 # ----------------------------------------------------------------------
 
-# rest offset at three leakages, then the transimpedance at 100 kHz,
-# for the feedback's R and C
+# rest offset at three leakages, then the transimpedance at 100 kHz
+# and 1 MHz, for the feedback's R and C
 amplifier="alterparam ileak = -2n
 reset
 op
@@ -72,6 +72,10 @@ ac lin 1 100k 100k
 let low_real_z = -real(v(out))
 let low_imag_z = -imag(v(out))
 print low_real_z low_imag_z
+ac lin 1 1meg 1meg
+let high_real_z = -real(v(out))
+let high_imag_z = -imag(v(out))
+print high_real_z high_imag_z
 destroy all"
 for charge in $charges; do
   amplifier="$amplifier
@@ -131,44 +135,77 @@ together
 
 csa_offset_mv=$(figure csa_offset_mv "$work/amplifier.log")
 
-# R and C from 1/Z = 1/R + jwC at 100 kHz, where the rise adds under
-# a hundredth; Isat = C dv/dt of the 2 pC fall
-low_real_z=$(figure low_real_z "$work/amplifier.log")
-low_imag_z=$(figure low_imag_z "$work/amplifier.log")
-read -r cf_pf rest_kohm < <(
-  awk -v re="$low_real_z" -v im="$low_imag_z" \
-    'BEGIN { w = 2*3.14159265358979*100e3; m = re*re + im*im
-      if (re <= 0 || im >= 0) { print "error: the transimpedance at 100 kHz is not an RC" > "/dev/stderr"; exit 1 }
-      printf "%.10g %.10g\n", -im/m/w*1e12, m/re*1e-3 }')
-[ -n "${cf_pf:-}" ] || exit 1
+# The amplifier's feedback capacitance seen by small signals at 1 MHz,
+# from 1/Z = 1/R + jwC, sets the scale of the fit below. It holds the
+# reset's gate-drain capacitance, which falls away once a hit drives the
+# reset into saturation, so the model's C, R and rise are fitted to the
+# transient peaks instead.
+high_real_z=$(figure high_real_z "$work/amplifier.log")
+high_imag_z=$(figure high_imag_z "$work/amplifier.log")
+cf_ac_pf=$(awk -v re="$high_real_z" -v im="$high_imag_z" 'BEGIN { m = re*re + im*im
+  if (re <= 0 || im >= 0) { print "error: the transimpedance is not an RC" > "/dev/stderr"; exit 1 }
+  printf "%.10g\n", -im/m/(2*3.14159265358979*1e6)*1e12 }')
+[ -n "$cf_ac_pf" ] || exit 1
 fall_v_per_us=$(figure fall_v_per_us "$work/amplifier.log")
-saturation_na=$(calc "$cf_pf*1e-12*$fall_v_per_us*1e6*1e9")
 
-# The rise time constant that gives the 10 fC pulse its peak, with the
-# model's equations: Cf du/dt = i - Ir(v), tr dv/dt = u - v
-peak10_mv=$(figure peak10_mv "$work/amplifier.log")
-rise_ns=$(awk -v cf="$cf_pf" -v rest="$rest_kohm" -v sat="$saturation_na" -v peak="$peak10_mv" '
-  function model_peak(rise,    u, v, step, top, i, vs, ir, dt) {
-    dt = 0.1; vs = sat*1e-9*rest*1e3; u = 0; v = 0; top = 0
-    for (step = 0; step < 5000; step++) {
-      i = (step < 50) ? 10e-15/5e-9 : 0
+# Fit of the model's equations, Cf du/dt = i - Ir(v), tr dv/dt = u - v,
+# Ir(v) = Isat (1 - exp(-|v|/(Isat R))), to the amplifier's peaks for
+# 5 ns pulses: for each Cf and R on a grid, Isat = Cf dv/dt of the 2 pC
+# fall and the rise that gives the 10 fC peak; the pair whose peaks at
+# 50 fC, 200 fC and 2 pC lie nearest the amplifier's (sum of squared
+# relative errors) is kept, on a coarse grid and then a fine one about it.
+read -r cf_pf rest_kohm saturation_na rise_ns fit_error_pct < <(awk \
+  -v c0="$cf_ac_pf" -v fall="$fall_v_per_us" \
+  -v p10="$(figure peak10_mv "$work/amplifier.log")" -v p50="$(figure peak50_mv "$work/amplifier.log")" \
+  -v p200="$(figure peak200_mv "$work/amplifier.log")" -v p2000="$(figure peak2000_mv "$work/amplifier.log")" '
+  function model_peak(q, cf, sat, rest, rise,    u, v, step, top, i, vs, ir, dt) {
+    dt = 0.1; vs = sat*rest; u = 0; v = 0; top = 0
+    for (step = 0; step < 100000; step++) {
+      i = (step < 50) ? q/5e-9 : 0
       v = u + (v - u)*exp(-dt/rise)
-      ir = sat*1e-9*(1 - exp(-(v < 0 ? -v : v)/vs)); if (v < 0) ir = -ir
-      u += (i - ir)*dt*1e-9/(cf*1e-12)
+      ir = sat*(1 - exp(-(v < 0 ? -v : v)/vs)); if (v < 0) ir = -ir
+      u += (i - ir)*dt*1e-9/cf
       if (v > top) top = v
+      if (step > 50 && v < 0.5*top) break
     }
     return top*1e3
   }
-  BEGIN {
-    low = 0.1; high = 200
-    if (model_peak(low) < peak || model_peak(high) > peak) { print "error: no rise fits the 10 fC peak" > "/dev/stderr"; exit 1 }
+  function fit_rise(cf, sat, rest,    low, high, round, middle) {
+    low = 0.01; high = 300
+    if (model_peak(10e-15, cf, sat, rest, low) < p10 || model_peak(10e-15, cf, sat, rest, high) > p10) return -1
     for (round = 0; round < 30; round++) {
       middle = sqrt(low*high)
-      if (model_peak(middle) > peak) low = middle; else high = middle
+      if (model_peak(10e-15, cf, sat, rest, middle) > p10) low = middle; else high = middle
     }
-    printf "%.6g\n", sqrt(low*high)
+    return sqrt(low*high)
+  }
+  function cost(cf_pf, rest_kohm,    cf, sat, rest, rise, e50, e200, e2000) {
+    cf = cf_pf*1e-12; sat = cf*fall*1e6; rest = rest_kohm*1e3
+    rise = fit_rise(cf, sat, rest)
+    if (rise < 0) return 1e9
+    e50   = model_peak(50e-15, cf, sat, rest, rise)/p50 - 1
+    e200  = model_peak(200e-15, cf, sat, rest, rise)/p200 - 1
+    e2000 = model_peak(2000e-15, cf, sat, rest, rise)/p2000 - 1
+    last_rise = rise
+    return e50*e50 + e200*e200 + e2000*e2000
+  }
+  function search(cf_low, cf_high, cf_count, rest_low, rest_high, rest_count,    j, k, cf, rest, c) {
+    for (j = 0; j < cf_count; j++) for (k = 0; k < rest_count; k++) {
+      cf   = cf_low + (cf_high - cf_low)*j/(cf_count - 1)
+      rest = rest_low*exp(log(rest_high/rest_low)*k/(rest_count - 1))
+      c = cost(cf, rest)
+      if (c < best) { best = c; best_cf = cf; best_rest = rest; best_rise = last_rise }
+    }
+  }
+  BEGIN {
+    if (c0 <= 0 || fall <= 0 || p10 <= 0 || p50 <= 0 || p200 <= 0 || p2000 <= 0) { print "error: a fit input is missing" > "/dev/stderr"; exit 1 }
+    best = 1e9
+    search(0.6*c0, 1.1*c0, 11, 2, 64, 11)
+    if (best >= 1e9) { print "error: no rise fits the 10 fC peak" > "/dev/stderr"; exit 1 }
+    search(best_cf - 0.05*c0, best_cf + 0.05*c0, 11, best_rest/1.41, best_rest*1.41, 13)
+    printf "%.6g %.6g %.6g %.6g %.4g\n", best_cf, best_rest, best_cf*1e-12*fall*1e6*1e9, best_rise, 100*sqrt(best/3)
   }')
-[ -n "$rise_ns" ] || exit 1
+[ -n "${rise_ns:-}" ] || exit 1
 enc_e=$(figure enc_decision_e "$work/noise.log")
 
 # DAC: least-squares line over codes 48 and up, about code 64
@@ -182,7 +219,7 @@ read -r dac_step_mv dac_offset_mv < <(
   printf '%s' "$points" | awk '{ n++; x = $1 - 64; sx += x; sy += $2; sxx += x*x; sxy += x*$2 }
     END { slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
           printf "%.10g %.10g\n", slope, (sy - slope*sx)/n }')
-for name in csa_offset_mv cf_pf rest_kohm rise_ns saturation_na enc_e dac_step_mv dac_offset_mv; do
+for name in csa_offset_mv cf_ac_pf cf_pf rest_kohm rise_ns saturation_na fit_error_pct enc_e dac_step_mv dac_offset_mv; do
   echo "$name = ${!name}"
 done
 for charge in $charges 2000; do
@@ -239,17 +276,17 @@ let vt_v = 0
 op
 let const.vt_v = v(vth) - v(out)
 setplot const
-let low = vt_v
-let high = 1.6*vt_v + 1e-3
+let low = 0.85*vt_v - 0.5e-3
+let high = 1.3*vt_v + 1e-3
 let index = 0
 let amplitude = 0
-while const.index lt 9
+while const.index lt 8
   let const.amplitude = 0.5*(const.low + const.high)
   alterparam amplitude = \$&const.amplitude
   reset
   save v(hit) v(level) v(vdd)
-  tran 1n 1.5u 0 2n
-  meas tran hit_max max v(hit) from=0.5u to=1.5u
+  tran 1n 1u 0 2n
+  meas tran hit_max max v(hit) from=0.5u to=1u
   meas tran level_before find v(level) at=0.49u
   let fired = ((hit_max gt v(vdd)[0]/2) + (level_before gt v(vdd)[0]/2)) gt 0
   if fired
@@ -260,7 +297,7 @@ while const.index lt 9
   let const.index = const.index + 1
   destroy
 end
-if (const.low eq const.vt_v) or (const.high eq 1.6*const.vt_v + 1e-3)
+if (const.low eq 0.85*const.vt_v - 0.5e-3) or (const.high eq 1.3*const.vt_v + 1e-3)
   echo \"error: the firing amplitude at code $code lies outside its range\"
   quit 1
 end
@@ -303,15 +340,17 @@ print level_ns release_ns hit_ns width_ns rearm_ns"
 done
 
 # Channel thresholds, from a range about the DAC's distance above the
-# baseline over the 20 fC gain, 20 % up for the discriminator.
+# baseline over the 20 fC gain: 0.72 to 1.5 times that distance, since the
+# discriminator trips below its threshold at large codes and the gain
+# rises with charge.
 for code in $compared; do
   estimate=$(calc "1.2*$(above_mv "$code")/$gain")
-  low=$(calc "0.75*$estimate - 0.5")
+  low=$(calc "0.6*$estimate - 0.5")
   high=$(calc "1.25*$estimate + 1.5")
   [ "$(calc "$low > 0")" = 1 ] || low=0.1
   throttle
   deck "$work" "channel_code$code" "trim=$code inj_step=0.2 qcharge=0 tcharge=0.5u" \
-    "$(bisection "transistor_code$code" "$code" "$low" "$high" 8 "$SIGNOFF_TEMP")" \
+    "$(bisection "transistor_code$code" "$code" "$low" "$high" 9 "$SIGNOFF_TEMP")" \
     ".include $root/benches/channel_fixture.spice" ".include $root/benches/channel_idle.spice" &
 done
 together
@@ -381,6 +420,20 @@ bash "$root/benches/yield.sh" -n 200 -s 1 -p "$work/channel_model.par" \
 for name in yield_pct code_min code_max trimmed_min_fc trimmed_max_fc trimmed_sigma_fc failures unfinished; do
   value=$(figure "$name" "$work/yield.out")
   echo "trim_$name = $value"
+done
+
+# ----------------------------------------------------------------------
+# The vote (design review R29)
+# ----------------------------------------------------------------------
+
+# 64 virtual channels with this run's parameters, each with its threshold
+# within one noise sigma of the test charge, searched with seven votes a
+# trial code and with one: the wrong bit decisions and the trimmed spread
+bash "$root/benches/yield.sh" -v -p "$work/channel_model.par" -o "$work/vote" > "$work/vote.out"
+for votes in 7 1; do
+  for name in wrong_bits wrong_channels trimmed_sigma_fc trimmed_min_fc trimmed_max_fc; do
+    echo "vote${votes}_$name = $(figure "votes${votes}_$name" "$work/vote.out")"
+  done
 done
 
 # ----------------------------------------------------------------------

@@ -26,7 +26,7 @@ xbias vref bias_amp bias_reset bias_disc bias_dac_source bias_dac_sink vdd 0 bia
 xcsa input out out vref plate bias_amp bias_reset vdd 0 csa
 xinj strobe inject_high inject_low plate vdd 0 inj_switch
 xdac code6 code5 code4 code3 code2 code1 code0 vref bias_dac_source bias_dac_sink
-+ vth vdd 0 dac
++ vth 0 vdd 0 dac
 xdisc out vth bias_disc level hit vdd 0 disc
 
 * idle tester pins
@@ -49,7 +49,7 @@ chit hit 0 5f
 
 * wire loads between the blocks
 xwires input out vref vth plate strobe inject_high inject_low level hit
-+ code6 code5 code4 code3 code2 code1 code0
++ code6 code5 code4 code3 code2 code1 code0 0
 + bias_amp bias_reset bias_disc bias_dac_source bias_dac_sink 0 channel_wires
 
 .ic v(xdisc.pulse)=0

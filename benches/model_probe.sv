@@ -20,6 +20,7 @@ module model_probe;
   logic       particle    = 1'b0;
   real        particle_fc = 0.0;
   logic [6:0] code        = 7'd64;
+  logic       half        = 1'b0;   // thresholds as the trim pins use them
   real        offset_mv   = 0.0;
   real        step_scale  = 1.0;
   logic       level, hit;
@@ -30,6 +31,7 @@ module model_probe;
     .strobe      (1'b0),
     .inject_fc   (0.0),
     .code        (code),
+    .half        (half),
     .offset_mv   (offset_mv),
     .step_scale  (step_scale),
     .noise_on    (1'b0),

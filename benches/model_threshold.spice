@@ -19,7 +19,7 @@ vsupply vdd 0 {vdd}
 * blocks
 xbias vref bias_amp bias_reset bias_disc bias_dac_source bias_dac_sink vdd 0 bias
 xdac code6 code5 code4 code3 code2 code1 code0 vref bias_dac_source bias_dac_sink
-+ vth vdd 0 dac
++ vth 0 vdd 0 dac
 xdisc out vth bias_disc level hit vdd 0 disc
 xcsa input amplifier_out amplifier_out vref plate bias_amp bias_reset vdd 0 csa
 xinj strobe inject_high inject_low plate vdd 0 inj_switch
@@ -55,7 +55,7 @@ rstrobe strobe 0 1k
 
 * wire loads between the blocks
 xwires input out vref vth plate strobe inject_high inject_low level hit
-+ code6 code5 code4 code3 code2 code1 code0
++ code6 code5 code4 code3 code2 code1 code0 0
 + bias_amp bias_reset bias_disc bias_dac_source bias_dac_sink 0 channel_wires
 
 .ic v(xdisc.pulse)=0

@@ -6,6 +6,7 @@
 * by the charge gain that the same deck takes from a 10 fC pulse. The
 * same is done for out - vth, the signal that the discriminator decides
 * on, where vref's share falls since the DAC's tap sits on vref too.
+* benches/noise_shares.py groups the device shares of both runs.
 
 .include cells.spice
 .include part.spice
@@ -41,20 +42,23 @@ set wr_vecnames
 setplot noise1
 wrdata noise_out.txt onoise_spectrum
 setplot noise2
+
+* shares in uV of output noise, each device and generator, printed
+* before the figures so that each figure is printed once
+echo "device shares of the output noise follow, in V rms; divide by the gain for electrons"
+print all
 let out_noise_uv = onoise_total*1e6
 let gain_uv_per_e = $gain
 let enc_e = out_noise_uv/gain_uv_per_e
 print gain_uv_per_e out_noise_uv enc_e
-
-* shares in uV of output noise, each device and generator
-echo "device shares of the output noise follow, in V rms; divide by the gain for electrons"
-print all
 
 * noise of out - vth
 noise v(xdut.out, xdut.xcore.vth) iac dec 20 1k 1meg 1
 setplot noise3
 wrdata noise_decision.txt onoise_spectrum
 setplot noise4
+echo "device shares of the noise of out - vth follow, in V rms"
+print all
 let decision_noise_uv = onoise_total*1e6
 let decision_gain_uv_per_e = $decision_gain
 let enc_decision_e = decision_noise_uv/decision_gain_uv_per_e

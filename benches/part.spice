@@ -30,13 +30,14 @@ rcode3 code_drive3 code3 1k
 rcode2 code_drive2 code2 1k
 rcode1 code_drive1 code1 1k
 rcode0 code_drive0 code0 1k
+rhalf half_drive half 1k
 rstrobe strobe_drive strobe 1k
 
 * synchroniser inputs
 clevel level 0 5f
 chit hit 0 5f
 
-xdut input level hit code6 code5 code4 code3 code2 code1 code0 strobe
+xdut input level hit code6 code5 code4 code3 code2 code1 code0 half strobe
 + inject_high inject_low vdd 0 channel
 
 * The monostable's NOR latch and its RC loop also balance at mid-supply,

@@ -2,10 +2,17 @@
 # ----------------------------------------------------------------------
 # recovery.sh    2 pC hit, then 20 fC at 50 us, reset currents
 # ----------------------------------------------------------------------
+# The code puts the threshold where a trim would at this corner
+# (benches/trim_code.spice), so the 20 fC hit meets a trimmed threshold.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$root/benches/figures.sh"
+
+# Mrst is three replicas wide, so it discharges at three times the
+# replica's current
+reset_width=120
+replica_width=40
 
 # ----------------------------------------------------------------------
 # Reset devices, found by their nets
@@ -13,12 +20,12 @@ source "$root/benches/figures.sh"
 
 # fingers NETLIST: Mrst (reset) and Mrep (replica) in subcircuit csa, a
 # line for each finger as ROLE INSTANCE WIDTH, else fail. Both are lvt
-# PMOS of W 40 um with the gate on vg. An extraction renumbers them into
+# PMOS with the gate on vg, Mrst of W 120 um and Mrep of W 40 um. An extraction renumbers them into
 # fingers whose source and drain alternate, so a finger is known by its
 # nets alone: Mrst lies between in and fb, Mrep between vg and fb.
 fingers() {
   [ -r "$1" ] || { echo "error: cannot read the netlist $1" >&2; return 1; }
-  awk -v expected=40 '
+  awk -v reset_width=$reset_width -v replica_width=$replica_width '
     function fail(message) {
       if (!failed) print "error: " message > "/dev/stderr"
       failed = 1
@@ -70,10 +77,10 @@ fingers() {
       if (subckts != 1) fail("the netlist holds " subckts + 0 " subcircuits csa, not one")
       if (!fingercount["reset"]) fail("no finger of Mrst (lvt PMOS, gate vg, between in and fb) in subcircuit csa")
       if (!fingercount["replica"]) fail("no finger of Mrep (lvt PMOS, gate vg, between vg and fb) in subcircuit csa")
-      if (!failed && (total["reset"] - expected)^2 > 1e-12)
-        fail("the fingers of Mrst add up to W " total["reset"] " um, not " expected)
-      if (!failed && (total["replica"] - expected)^2 > 1e-12)
-        fail("the fingers of Mrep add up to W " total["replica"] " um, not " expected)
+      if (!failed && (total["reset"] - reset_width)^2 > 1e-12)
+        fail("the fingers of Mrst add up to W " total["reset"] " um, not " reset_width)
+      if (!failed && (total["replica"] - replica_width)^2 > 1e-12)
+        fail("the fingers of Mrep add up to W " total["replica"] " um, not " replica_width)
       if (failed) exit 1
       for (i = 1; i <= rowcount; i++) print rows[i]
     }
@@ -132,20 +139,21 @@ meas tran before find v(xdut.out) at=51.99u
 meas tran second max v(xdut.out) from=52u to=55u
 meas tran hit_before max v(hit) from=50u to=51.99u
 meas tran hit_after max v(hit) from=52u to=55u
-meas tran early find v(xdut.out) at=5.9u
-meas tran late find v(xdut.out) at=6.1u
+meas tran early find v(xdut.out) at=2.25u
+meas tran late find v(xdut.out) at=2.35u
 * At rest Mrst carries the detector's 1 nA leakage and Mrep the replica
-* current I_sat. The discharge is Mrst's current 4 us into the hit.
+* current. The discharge is Mrst's current 0.3 us into the hit, while
+* the output ramps down at constant current.
 meas tran reset_rest find reset_current at=1.9u
 meas tran replica_rest find replica_current at=1.9u
-meas tran discharge find reset_current at=6u
-meas tran replica_hit find replica_current at=6u
+meas tran discharge find reset_current at=2.3u
+meas tran replica_hit find replica_current at=2.3u
 let gain_v_per_fc = (second - before)/20
 let residual = abs(before - base)/gain_v_per_fc
-let edge = (hit_before lt v(vdd)[0]/2) * (hit_after gt v(vdd)[0]/2)
+let edge = (hit_before lt v(vdd)[0]/2) * (hit_after gt v(vdd)[0]/2) * (\$trim_code_failed eq 0)
 * the feedback capacitance, 2 pC over the swing, times the slope
-let slope_discharge = 2e-12/(peak - base)*(early - late)/0.2e-6
-let error = abs(discharge/replica_rest - 1)
+let slope_discharge = 2e-12/(peak - base)*(early - late)/0.1e-6
+let error = abs(discharge/($reset_width/$replica_width*replica_rest) - 1)
 let const.residual_$sign = residual
 let const.edge_$sign = edge
 let const.error_$sign = error
@@ -177,10 +185,18 @@ set num_threads=1
 setplot const
 $(for name in residual edge error; do echo "let ${name}_pos = 0"; echo "let ${name}_neg = 0"; done)
 
+* the code that puts the threshold where a trim would, so that the 20 fC
+* hit meets the threshold of a trimmed part at this corner
+.include $root/benches/trim_code.spice
+alterparam qcharge = 2p
+alterparam tcharge = 2u
+reset
+
 * rest levels, leakage out of the input
 op
 let vg_v = v(xdut.xcore.xcsa.vg)
-let sink_vds_v = min(v(xdut.xcore.xcsa.foldl), v(xdut.xcore.xcsa.foldr))
+* the sinks' drains over their degeneration resistors
+let sink_vds_v = min(v(xdut.xcore.xcsa.foldl) - v(xdut.xcore.xcsa.s1), v(xdut.xcore.xcsa.foldr) - v(xdut.xcore.xcsa.s2))
 let replica_sink_vds_v = v(xdut.xcore.xcsa.vg)
 let csa_tail_vsd_v = v(vdd) - v(xdut.xcore.xcsa.tail)
 let disc_tail_vsd_v = v(vdd) - v(xdut.xcore.xdisc.tail)
@@ -223,8 +239,8 @@ show() {
   echo "$1 = $(calc "$3*$value")"
 }
 
-for name in vg_v sink_vds_v replica_sink_vds_v csa_tail_vsd_v disc_tail_vsd_v tail_vsd_v \
-  out_minus_vref_mv out_offset_mv isat_na; do
+for name in trim_code threshold_estimate_fc vg_v sink_vds_v replica_sink_vds_v csa_tail_vsd_v \
+  disc_tail_vsd_v tail_vsd_v out_minus_vref_mv out_offset_mv isat_na; do
   show $name $name 1
 done
 

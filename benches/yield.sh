@@ -2,6 +2,11 @@
 # ----------------------------------------------------------------------
 # yield.sh    trim yield of virtual channels on the model
 # ----------------------------------------------------------------------
+#
+# -v runs the vote bench (benches/vote_tb.sv) in place of the yield
+# bench: 64 channels, seed 29, each threshold within one noise sigma of
+# the test charge, searched with seven votes and with one. It needs no
+# mismatch file and takes no -n, -s or -r.
 set -euo pipefail
 
 root=$(pwd)
@@ -11,27 +16,57 @@ parameters=tests/cases/channel_model_tt.par
 mismatch=benches/model_mismatch.par
 folder=build/yield
 markdown=0
+vote=0
+fixed=0
 
 # -r prints a Markdown record in place of the figures
-while getopts "n:s:p:m:o:r" option; do
+usage="usage: yield.sh [-n CHANNELS] [-s SEED] [-p PARAMETERS] [-m MISMATCH] [-o FOLDER] [-r] | -v [-p PARAMETERS] [-o FOLDER]"
+while getopts "n:s:p:m:o:rv" option; do
   case $option in
-    n) channels=$OPTARG ;;
-    s) seed=$OPTARG ;;
+    n) channels=$OPTARG; fixed=1 ;;
+    s) seed=$OPTARG; fixed=1 ;;
     p) parameters=$OPTARG ;;
     m) mismatch=$OPTARG ;;
     o) folder=$OPTARG ;;
-    r) markdown=1 ;;
-    *) echo "usage: yield.sh [-n CHANNELS] [-s SEED] [-p PARAMETERS] [-m MISMATCH] [-o FOLDER] [-r]" >&2; exit 2 ;;
+    r) markdown=1; fixed=1 ;;
+    v) vote=1 ;;
+    *) echo "$usage" >&2; exit 2 ;;
   esac
 done
+[ $vote = 0 ] || [ $fixed = 0 ] || { echo "$usage" >&2; exit 2; }
 [[ $channels =~ ^[1-9][0-9]*$ && $seed =~ ^[1-9][0-9]*$ ]] ||
   { echo "error: channels and seed must be positive integers" >&2; exit 2; }
 for tool in iverilog vvp; do
   command -v $tool >/dev/null || { echo "error: $tool is not installed" >&2; exit 1; }
 done
-for file in "$parameters" "$mismatch"; do
-  test -s "$file" || { echo "error: no file $file" >&2; exit 1; }
-done
+test -s "$parameters" || { echo "error: no file $parameters" >&2; exit 1; }
+
+# ----------------------------------------------------------------------
+# Vote bench
+# ----------------------------------------------------------------------
+
+if [ $vote = 1 ]; then
+  mkdir -p "$folder"
+  folder=$(cd "$folder" && pwd)
+  cp "$parameters" "$folder/channel_model.par"
+  iverilog -g2012 -Wall -s vote_tb -o "$folder/vote_tb.vvp" "$root/rtl/sequencer.sv" \
+    "$root/rtl/channel_model.sv" "$root/benches/model_probe.sv" "$root/benches/vote_tb.sv" \
+    > "$folder/build_vote.log" 2>&1 ||
+    { cat "$folder/build_vote.log" >&2; echo "error: the vote bench does not compile" >&2; exit 1; }
+  status=0
+  (cd "$folder" && vvp -n vote_tb.vvp +model_parameters=channel_model.par) > "$folder/vote.log" 2>&1 ||
+    status=$?
+  if [ $status -ne 0 ] || grep -qiE 'error|fatal' "$folder/vote.log" ||
+     ! grep -qE '^unfinished = 0$' "$folder/vote.log"; then
+    tail -n 5 "$folder/vote.log" >&2
+    echo "error: the vote bench failed (log in $folder/vote.log)" >&2
+    exit 1
+  fi
+  grep -E '^[a-z_0-9]+ = ' "$folder/vote.log"
+  exit 0
+fi
+
+test -s "$mismatch" || { echo "error: no file $mismatch" >&2; exit 1; }
 
 # The model keeps only the last 64 characters of its parameter path, so
 # both files are copied beside the run.

@@ -14,7 +14,7 @@ module yield_tb #(
   parameter int CHANNELS      = 1000,
   parameter int SEED          = 1,
   parameter int GROUP         = 50,   // parts searched at once
-  parameter int SEARCH_CYCLES = 40 + 7 * 7 * 200 + 100  // settle, 49 slots, margin
+  parameter int SEARCH_CYCLES = 1000 + 40 + 7 * 7 * 200 + 100  // wait, settle, 49 slots, margin
 );
 
   // sequencer defaults, 20 MHz clock
@@ -162,7 +162,7 @@ module yield_tb #(
   logic       part_done      [CHANNELS];
 
   for (genvar index = 0; index < CHANNELS; index++) begin : part
-    logic       level, hit, strobe, busy, done;
+    logic       level, hit, strobe, busy, done, half;
     logic [6:0] code, result;
 
     channel_model #(.SEED(part_seed(SEED, index, 1))) model (
@@ -171,6 +171,7 @@ module yield_tb #(
       .strobe      (strobe),
       .inject_fc   (part_inject_fc[index]),
       .code        (code),
+      .half        (half),
       .offset_mv   (part_offset_mv[index]),
       .step_scale  (part_scale[index]),
       .noise_on    (1'b1),
@@ -194,7 +195,8 @@ module yield_tb #(
       .strobe (strobe),
       .busy   (busy),
       .done   (done),
-      .result (result)
+      .result (result),
+      .half   (half)
     );
 
     assign part_code[index]   = code;

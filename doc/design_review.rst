@@ -5,7 +5,11 @@ Design review of the channel
 The plan was reviewed before any circuit was drawn (R1 to R10), three more
 cases were then worked through it (C1 to C3), and the first built channel
 was reviewed from its netlists, benches and waveforms together with the
-revised plan (R11 to R22). The next table gives, for each finding, the
+revised plan (R11 to R22). The signed-off channel was then reviewed
+against a microchannel-plate analyser's rates and the specification's
+stretch rows (R23 to R29), and revision 4 of the plan against the drawn
+channel and the array (R30 to R38); R30 and R32 to R37 bear on the array
+and are planned with it. The next table gives, for each finding, the
 failing case, its severity, the fix or the reason for none, and the bench,
 figure or test that covers it with its state. No limit was eased. Figures
 name the run that made them in the results table of the README; "extracted"
@@ -227,4 +231,141 @@ the other blocks from their schematics with estimated wire loads.
        error is stretch work.
      - Channel bench ``step_near_threshold_fc``; stretch row
        ``trim_mismatch_stretch``.
-     - Reported: 0.92 to 1.11 fC a step; the 1 fC stretch is missed (8.93 fC at ss, sample 2).
+     - Met since R24's centred search: 1.07 fC a step at tt; every
+       mismatch sample trims within 9.87 to 10.84 fC.
+   * - R23
+     - Two 200 fC pulses give two hits only 2 to 5 us apart, and two
+       20 fC pulses 0.9 to 1.45 us apart; at 10^6 counts a second a 3 us
+       dead time records about 5% of the counts.
+     - Serious
+     - A reset about ten times faster (replica 0.9 uA, Mrst three
+       replicas wide); the analysis that chose it over a pole-zero
+       cancelled CR network is in the count-rate note.
+     - Hit-count bench at every corner: rows ``pair_resolution_20fc`` and
+       ``pair_resolution_200fc`` (at most 500 ns, goal 250 ns), stretch
+       row ``pair_resolution_2000fc``, one hit for each single pulse from
+       12 fC to 2 pC and none for no charge.
+     - Met, extracted: 106 to 166 ns for 20 fC pairs, 237 to 443 ns for
+       200 fC pairs, 574 to 807 ns for 2 pC pairs; the 250 ns goal is
+       missed at tt, ss and ff for 200 fC pairs (signoff/pending).
+   * - R24
+     - The search keeps the largest code under the test charge, so the
+       trimmed threshold is one-sided and misses the 1 fC stretch.
+     - Minor
+     - A centred search: the sequencer's ``half`` output lowers the DAC by
+       half a step while it searches.
+     - Stretch row ``trim_mismatch_stretch`` in the mismatch run; DAC
+       rows ``dac_half_low`` and ``dac_half_high``; rows
+       ``code_margin_low`` and ``code_margin_high``; the sequencer's bench
+       and reset test cover ``half``.
+     - Met, extracted: 9.87 to 10.84 fC over the 24 samples; the half
+       step is 0.50 of a step; 42 codes or more from each end.
+   * - R25
+     - Leakage after trim moves the threshold by 0.97 fC per nA at tt and
+       1.56 at ss.
+     - Serious
+     - The faster reset of R23 cuts the rest resistance about tenfold.
+     - Channel bench at tt and ss, row ``leakage_sensitivity`` (at most
+       0.25 fC per nA), from bisections at -1, 1 and 3 nA at the trimmed
+       code.
+     - Met, extracted: -0.098 fC per nA at tt, -0.117 at ss.
+   * - R26
+     - The missed stretch rows are not in the list that CI prints.
+     - Minor
+     - Every missed stretch row and goal stands in signoff/pending with
+       its best figure.
+     - ``signoff/pending``, printed by every signoff run.
+     - Met: both stretch rows of the specification are met; the missed
+       goals are listed.
+   * - R27
+     - ENC 1350 e at ss against the 900 e stretch, spent in the folding
+       sinks and vref's diode.
+     - Minor
+     - Degenerated folding sinks, a larger vref diode with a filtered
+       gate drive; three attempts are in the failures record.
+     - Noise bench at every corner, shares by device group at out and at
+       the discriminator's input; stretch row ``enc_stretch``.
+     - Met, extracted: 806 e at ss, 582 to 719 e elsewhere.
+   * - R28
+     - At ff, 70 C with resistors and MIM high the one-shot re-arms after
+       275 ns.
+     - Minor
+     - A one-shot whose re-arm does not follow the passives.
+     - ``make crossings``: ``disc_pair`` and ``disc_edges`` at every
+       crossing (doc/crossings.md); stretch row ``rearm`` in CI.
+     - See doc/crossings.md; 15 to 21 ns of re-arm at the CI corners.
+   * - R29
+     - The vote is barely exercised on the model: each true code lies
+       midway between thresholds.
+     - Minor
+     - A model run with every virtual channel within one noise sigma of
+       the test charge, with seven votes and with one.
+     - Model bench, stretch rows ``vote7_wrong_bits``, ``vote7_spread``,
+       ``vote1_wrong_bits`` and ``vote1_spread``.
+     - Reported, model: 12 wrong bits and 0.61 fC with seven votes, 24 and
+       0.66 fC with one, 64 channels.
+   * - R30
+     - Adjacent anode pads make the neighbours count every large hit.
+     - Serious
+     - Planned with the array: rows of no hit on any neighbour.
+     - The array's crosstalk bench.
+     - Planned for the array.
+   * - R31
+     - A trim started soon after power-up votes on an unsettled channel.
+     - Serious
+     - The sequencer waits until level has been low for a whole slot at
+       its first trial code, or for 1000 cycles (50 us, twice the start-up
+       bench's 25.1 us at ss).
+     - Start-up bench at every corner (``startup_settle``); a co-simulated
+       trim from the supply ramp at tt and ss (row ``trim_from_ramp``);
+       the sequencer bench holds level high for the first slots.
+     - Met, extracted: level low from 14.7 to 25.1 us; the trim from the
+       ramp reads 10.52 fC at tt and 9.80 fC at ss.
+   * - R32
+     - The binding rows would keep judging a channel that the array no
+       longer contains.
+     - Serious
+     - Planned with the array: every binding row on the tile.
+     - Noise, loop and start-up benches on the tile.
+     - Planned for the array.
+   * - R33
+     - The array's benches do not fit in CI as planned.
+     - Serious
+     - Planned with the array: short array runs in CI, long runs as make
+       targets.
+     - A timed clean-clone CI.
+     - Planned for the array.
+   * - R34
+     - Separate analog and digital grounds are one net once extracted.
+     - Minor
+     - Planned with the drawn channel: vdd_a and vdd_d over one ground.
+     - Channel and array LVS.
+     - Planned for the array.
+   * - R35
+     - Weak-inversion bias copies miss 5% between channels.
+     - Minor
+     - Planned with the array: strong-inversion distribution mirrors.
+     - The bias-distribution bench in the mismatch run.
+     - Planned for the array.
+   * - R36
+     - Trimmed together against alone compares whole codes.
+     - Minor
+     - Planned with the array: bisection at a fixed code.
+     - That bisection at tt and ss.
+     - Planned for the array.
+   * - R37
+     - The test buffer leaks when off and is an aggressor when on.
+     - Minor
+     - Planned with the array: long-channel stage, ground pad.
+     - Off-state power at ff; the array with the buffer on.
+     - Planned for the array.
+   * - R38
+     - A +50 mV supply step with a 1 ns edge fires the channel.
+     - Serious
+     - vref is fed from a vref over R generator through degenerated
+       slices with a filtered gate, so it follows the supply by 2 to
+       3.3 mV per volt.
+     - Supply bench at every corner: row ``supply_step_hits`` (no hit for
+       +/-50 mV), stretch row ``supply_fire_step`` with a goal of 100 mV.
+     - Met, extracted: no hit for +/-20, +/-50 and +/-100 mV; the
+       smallest step that fires is 170 to 258 mV.

@@ -14,13 +14,17 @@
 // saturated, the law of the reset device in weak inversion.
 //
 // Threshold above the baseline at code c, for a part whose DAC step is
-// k times the nominal one and whose threshold is offset by Voff:
-//   Vt(c)    = Vdac + k Vstep (c - 64) + Voff - Vcsa
+// k times the nominal one and whose threshold is offset by Voff, with h
+// the DAC's half input (1 while the sequencer searches):
+//   Vt(c)    = Vdac + k Vstep (c - 64 - h/2) + Voff - Vcsa
 //
 // Discriminator, for pulses of the amplifier's shape:
 //   fires    when v + n reaches Vt + Vod(Vt), Vod from the block's table
 //            (Vod falls to zero at Vt = 0 below the table)
-//   releases when v + n falls below Vt
+//   releases when v + n falls below the lower of Vt and Vt + Vod
+//            (the table's Vod is negative where the comparator trips
+//            below Vt); a level that has been set off always rises,
+//            since the table's firing level is the pulse that gives one
 //   n        ~ N(0, ENC q G), one draw per arriving charge, G = peak/Q
 // level follows with its rise and fall delays; hit rises t_hit after
 // level, lasts t_width, and re-arms when level and hit have been low for
@@ -36,6 +40,7 @@ module channel_model #(
   input  logic       strobe,       // each edge moves inject_fc, in and back
   input  real        inject_fc,
   input  logic [6:0] code,
+  input  logic       half,         // DAC half a step lower
   input  real        offset_mv,    // part's threshold offset
   input  real        step_scale,   // part's DAC step over the nominal one
   input  logic       noise_on,
@@ -138,8 +143,8 @@ module channel_model #(
     return volts < 0 ? -magnitude : magnitude;
   endfunction
 
-  function automatic real threshold_v(input logic [6:0] value);
-    return dac_offset_v + step_scale * dac_step_v * (real'(value) - 64.0)
+  function automatic real threshold_v(input logic [6:0] value, input logic shift);
+    return dac_offset_v + step_scale * dac_step_v * (real'(value) - 64.0 - (shift ? 0.5 : 0.0))
            + offset_mv * 1e-3 - csa_offset_v;
   endfunction
 
@@ -236,7 +241,7 @@ module channel_model #(
   always @(posedge particle) if (loaded) arrive(particle_fc * 1e-15, detector_ns);
   always @(posedge strobe)   if (loaded) arrive(inject_fc * 1e-15, injection_ns);
   always @(negedge strobe)   if (loaded) arrive(-inject_fc * 1e-15, injection_ns);
-  always @(code or offset_mv or step_scale) -> wake;
+  always @(code or half or offset_mv or step_scale) -> wake;
 
   // charge delivered between two instants
   function real delivered_c(input real from_ns, input real to_ns);
@@ -262,11 +267,13 @@ module channel_model #(
   real  now, step_ns, next_due, threshold, firing, age, reset_a;
   logic quiet;
   logic [6:0] code_seen;
+  logic       half_seen;
   real        offset_seen, scale_seen;
 
   always begin
     @(wake);
     code_seen = ~code;
+    half_seen = half;
     offset_seen = offset_mv;
     scale_seen  = step_scale;
     quiet     = 1'b0;
@@ -274,31 +281,37 @@ module channel_model #(
       now = $realtime;
 
       // comparator
-      if (code != code_seen || offset_mv != offset_seen || step_scale != scale_seen) begin
+      if (code != code_seen || half !== half_seen || offset_mv != offset_seen || step_scale != scale_seen) begin
         code_seen   = code;
+        half_seen   = half;
         offset_seen = offset_mv;
         scale_seen  = step_scale;
-        threshold = threshold_v(code);
+        threshold = threshold_v(code, half === 1'b1);
         firing    = threshold + overdrive_v(threshold);
       end
       if (!decision && v_v + noise_v >= firing) begin
         decision  = 1'b1;
-        level_due = now + level_ns;
-      end else if (decision && v_v + noise_v < threshold) begin
+        // a rise after the comparator's delay, or no fall if one was due
+        level_due = level ? NEVER : now + level_ns;
+      end else if (decision && v_v + noise_v < (firing < threshold ? firing : threshold)) begin
         decision  = 1'b0;
-        level_due = now + release_ns;
+        // a rise still due stands, and its fall follows it
+        if (level) level_due = now + release_ns;
       end
 
       // level, then the one-shot
       if (now >= level_due) begin
         level_due = NEVER;
-        if (level != decision) begin
-          level = decision;
-          if (level && armed) begin
+        if (!level) begin
+          level = 1'b1;
+          if (armed) begin
             armed   = 1'b0;
             hit_due = now + hit_ns;
           end
-          if (!level) low_since = now;
+          if (!decision) level_due = now + release_ns;
+        end else if (!decision) begin
+          level     = 1'b0;
+          low_since = now;
         end
       end
       if (now >= hit_due) begin

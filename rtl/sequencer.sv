@@ -2,15 +2,23 @@
 // sequencer.sv    successive-approximation trim of the threshold code
 // ----------------------------------------------------------------------
 //
-// Searches the 7-bit DAC code from bit 6 down to bit 0. Each step sets
-// the trial bit, lets the code settle, and injects the test charge
+// Searches the 7-bit DAC code from bit 6 down to bit 0. After start the
+// first trial code sits on the DAC until the synchronised level has been
+// low for PERIOD_CYCLES in a row (a channel settled after power-up), or
+// for SETTLE_LIMIT_CYCLES at most (a channel whose threshold at code 64
+// lies below the baseline holds level high for ever). Each step then
+// sets the trial bit, lets the code settle, and injects the test charge
 // VOTES times, one strobe per slot of PERIOD_CYCLES. A vote fires when
 // the synchronised level is already high as the strobe rises (a trial
 // threshold below the baseline), or when a rising edge of the
 // synchronised hit comes within the strobe's high time plus the
 // synchroniser latency. The bit stays set on a strict majority of
-// fires, so the result is the largest code whose threshold lies below
-// the test charge.
+// fires.
+//
+// half is high while busy: the DAC then sits half a step below its
+// level at the same code, so the result is the code whose threshold
+// lies within half a step of the test charge, and the trim pins are
+// used at the unshifted thresholds.
 //
 // Slot timing, counted from the clock edge that raises the strobe:
 //   tick 0                      strobe rises, level sampled
@@ -21,7 +29,8 @@
 //   tick PERIOD_CYCLES          next strobe rises
 // A hit that arrives before the strobe falls shows by tick
 // STROBE_CYCLES + 1, or a tick later when the first flop goes
-// metastable, so the window ends at STROBE_CYCLES + SYNC_STAGES.
+// metastable, so the window ends at STROBE_CYCLES + SYNC_STAGES. The
+// first strobe rises SETTLE_CYCLES after the wait ends.
 
 `timescale 1ns / 1ps
 
@@ -29,7 +38,8 @@ module sequencer #(
   parameter int VOTES          = 7,    // injections per bit
   parameter int STROBE_CYCLES  = 20,   // strobe high time
   parameter int PERIOD_CYCLES  = 200,  // leading edge to leading edge
-  parameter int SETTLE_CYCLES  = 40    // start to first leading edge
+  parameter int SETTLE_CYCLES  = 40,   // end of the wait to first leading edge
+  parameter int SETTLE_LIMIT_CYCLES = 1000  // longest wait after start, 50 us
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -41,18 +51,21 @@ module sequencer #(
   output logic       strobe,
   output logic       busy,
   output logic       done,
-  output logic [6:0] result
+  output logic [6:0] result,
+  output logic       half
 );
 
   // Constraints on the parameters, not checked here: VOTES from 1 to 7,
   // SETTLE_CYCLES at least 20 plus SYNC_STAGES (the code unchanged for
-  // 1 us before the sampled level), and PERIOD_CYCLES at least
-  // WINDOW_END + 1 + SETTLE_CYCLES.
+  // 1 us before the sampled level), PERIOD_CYCLES at least
+  // WINDOW_END + 1 + SETTLE_CYCLES, and SETTLE_LIMIT_CYCLES at least 1.
 
   localparam int SYNC_STAGES = 2;
   localparam int WINDOW_END  = STROBE_CYCLES + SYNC_STAGES;
   localparam int TICK_BITS   = $clog2(PERIOD_CYCLES);
   localparam int VOTE_BITS   = $clog2(VOTES + 1);
+  localparam int RUN_BITS    = $clog2(PERIOD_CYCLES + 1);
+  localparam int WAIT_BITS   = $clog2(SETTLE_LIMIT_CYCLES + 1);
 
   localparam logic [TICK_BITS-1:0] TICK_LAST    = TICK_BITS'(PERIOD_CYCLES - 1);
   localparam logic [TICK_BITS-1:0] TICK_STROBE  = TICK_BITS'(STROBE_CYCLES);
@@ -61,6 +74,8 @@ module sequencer #(
   localparam logic [TICK_BITS-1:0] TICK_START   = TICK_BITS'(PERIOD_CYCLES - SETTLE_CYCLES);
   localparam logic [VOTE_BITS-1:0] VOTES_LAST   = VOTE_BITS'(VOTES - 1);
   localparam logic [VOTE_BITS:0]   VOTES_ALL    = (VOTE_BITS+1)'(VOTES);
+  localparam logic [RUN_BITS-1:0]  RUN_LAST     = RUN_BITS'(PERIOD_CYCLES - 1);
+  localparam logic [WAIT_BITS-1:0] WAIT_LAST    = WAIT_BITS'(SETTLE_LIMIT_CYCLES - 1);
 
   // two-flop synchronisers
   logic level_meta, level_sync;
@@ -94,6 +109,15 @@ module sequencer #(
   end
 
   assign start_rise = start & ~start_last;
+
+  // wait for a settled channel: cycles of level low in a row, and
+  // cycles since start
+  logic                 waiting;
+  logic [RUN_BITS-1:0]  low_run;
+  logic [WAIT_BITS-1:0] waited;
+  logic                 wait_end;
+
+  assign wait_end = (!level_sync && low_run == RUN_LAST) || waited == WAIT_LAST;
 
   // search state
   logic [TICK_BITS-1:0] tick;
@@ -129,6 +153,9 @@ module sequencer #(
       done       <= 1'b0;
       result     <= 7'd0;
       strobe     <= 1'b0;
+      waiting    <= 1'b0;
+      low_run    <= '0;
+      waited     <= '0;
       tick       <= '0;
       bit_index  <= 3'd0;
       vote_index <= '0;
@@ -140,12 +167,23 @@ module sequencer #(
       if (start_rise) begin
         busy       <= 1'b1;
         done       <= 1'b0;
+        waiting    <= 1'b1;
+        low_run    <= '0;
+        waited     <= '0;
         tick       <= TICK_START;
         bit_index  <= 3'd6;
         vote_index <= '0;
         fires      <= '0;
         fired      <= 1'b0;
         trial      <= 7'b100_0000;
+      end
+    end else if (waiting) begin
+      // first trial code on the DAC, no strobe; the slot starts afresh
+      low_run <= level_sync ? '0 : low_run + 1'b1;
+      waited  <= waited + 1'b1;
+      if (wait_end) begin
+        waiting <= 1'b0;
+        tick    <= TICK_START;
       end
     end else begin
       // slot counter and strobe
@@ -180,7 +218,8 @@ module sequencer #(
     end
   end
 
-  // code multiplexer
+  // code multiplexer, and the half-step shift while searching
   assign code = busy ? trial : trim;
+  assign half = busy;
 
 endmodule

@@ -15,6 +15,7 @@
 + code6 code5 code4 code3 code2 code1 code0
 + strobe busy done
 + result6 result5 result4 result3 result2 result1 result0
++ half
 + vdd vss
 
 * analog to digital
@@ -30,17 +31,17 @@ ainputs [%vd(trim6 vss) %vd(trim5 vss) %vd(trim4 vss) %vd(trim3 vss)
 * output, as dac_bridge has none of its own
 asequencer [d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_hit d_level d_start d_rst_n d_clk]
-+ [d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0
++ [d_half d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0
 + d_done d_busy d_strobe
 + d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"]
 
 * digital to analog
-aoutputs [d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0
+aoutputs [d_half d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0
 + d_done d_busy d_strobe
 + d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [%vd(result6 vss) %vd(result5 vss) %vd(result4 vss) %vd(result3 vss)
++ [%vd(half vss) %vd(result6 vss) %vd(result5 vss) %vd(result4 vss) %vd(result3 vss)
 + %vd(result2 vss) %vd(result1 vss) %vd(result0 vss)
 + %vd(done vss) %vd(busy vss) %vd(strobe vss)
 + %vd(code6 vss) %vd(code5 vss) %vd(code4 vss) %vd(code3 vss)

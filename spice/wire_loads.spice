@@ -9,15 +9,16 @@
 * technology file of the kit), rounded up for the sidewall coupling to
 * one neighbour in a bus. Loads are lumped at the receiving end.
 *
-* Planned floorplan of one channel, 200 um wide and 260 um tall, digital
+* Planned floorplan of one channel, 200 um wide and 280 um tall, digital
 * pins on the right edge and the anode pin on the top edge:
 *
 *   block        x (um)      y (um)      state
-*   csa          0 - 180     180 - 260   drawn, 180 x 80 um
-*   inj_switch   182 - 200   215 - 235   schematic
-*   disc         0 - 90      90 - 170    schematic
-*   dac          95 - 180    90 - 170    schematic
-*   bias         0 - 100     0 - 80      schematic
+*   csa          0 - 200     200 - 280   drawn, 200 x 80 um
+*   inj_switch   182 - 200   170 - 190   schematic
+*   disc         0 - 90      100 - 190   schematic
+*   dac          95 - 180    100 - 190   schematic
+*   bias         0 - 200     0 - 95      schematic, vref's diode and
+*                                        capacitor along its top edge
 *
 * The drawn amplifier is simulated from its extraction, which holds its
 * own wiring up to its ports, so only the routes between blocks are here.
@@ -33,20 +34,20 @@
 .param dac_tree_wire = {40*wire_cap_per_um}
 
 .subckt channel_wires input out vref vth plate strobe inject_high inject_low
-+ level hit code6 code5 code4 code3 code2 code1 code0
++ level hit code6 code5 code4 code3 code2 code1 code0 half
 + bias_amp bias_reset bias_disc bias_dac_source bias_dac_sink vss
 
 * anode pin to the amplifier's input on its top edge
 cinput       input           vss {10*wire_cap_per_um}
-* output to the feedback return (77 um along the amplifier's bottom edge)
+* output to the feedback return (97 um along the amplifier's bottom edge)
 * and down to the discriminator's inp (30 um)
-cout         out             vss {107*wire_cap_per_um}
-* vref up to the amplifier (150 um) and across to the DAC's tap (80 um)
-cvref        vref            vss {230*wire_cap_per_um}
+cout         out             vss {127*wire_cap_per_um}
+* vref up to the amplifier (110 um) and across to the DAC's tap (80 um)
+cvref        vref            vss {190*wire_cap_per_um}
 * DAC output to the discriminator's inn
 cvth         vth             vss {20*wire_cap_per_um}
-* injection switch to the amplifier's plate pin
-cplate       plate           vss {10*wire_cap_per_um}
+* injection switch up to the amplifier's plate pin
+cplate       plate           vss {20*wire_cap_per_um}
 * digital pins on the right edge to their blocks
 cstrobe      strobe          vss {125*wire_cap_per_um}
 cinject_high inject_high     vss {15*wire_cap_per_um}
@@ -61,6 +62,8 @@ ccode3       code3           vss {110*wire_cap_per_um}
 ccode2       code2           vss {110*wire_cap_per_um}
 ccode1       code1           vss {110*wire_cap_per_um}
 ccode0       code0           vss {110*wire_cap_per_um}
+* half-step pin beside the code pins, to the DAC's tap switches
+chalf        half            vss {110*wire_cap_per_um}
 * bias lines from the bias block to their users
 cbias_amp    bias_amp        vss {150*wire_cap_per_um}
 cbias_reset  bias_reset      vss {150*wire_cap_per_um}

@@ -12,7 +12,7 @@ expect() {
 }
 
 # schematic: one device each, by name in any case
-expect "schematic devices" "$($search "$cases/schematic.spice" 2>&1)" "reset xmrst 40
+expect "schematic devices" "$($search "$cases/schematic.spice" 2>&1)" "reset xmrst 120
 replica xmrep 40"
 
 # Extraction: fingers in both source-drain orders, one width on a
@@ -20,10 +20,10 @@ replica xmrep 40"
 # an NMOS on the same nets and a device in another subcircuit are left
 # out.
 expect "extracted fingers" "$($search "$cases/extracted.spice" 2>&1)" "replica x14 10
-reset x54 12
-reset x61 8
-reset x63 11
-reset x105 9
+reset x54 36
+reset x61 24
+reset x63 33
+reset x105 27
 replica x110 10
 replica x159 10
 replica x165 10"
@@ -41,7 +41,7 @@ refuse() {
   fi
 }
 refuse "no Mrst" "$cases/no_reset.spice" "no finger of Mrst"
-refuse "wrong width" "$cases/wrong_width.spice" "Mrst add up to W 29 um, not 40"
+refuse "wrong width" "$cases/wrong_width.spice" "Mrst add up to W 29 um, not 120"
 refuse "garbled width" "$cases/garbled_width.spice" "cannot read the width of x159"
 refuse "no amplifier" "$cases/no_subcircuit.spice" "holds 0 subcircuits csa"
 refuse "missing netlist" "$cases/absent.spice" "cannot read the netlist"

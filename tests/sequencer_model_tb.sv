@@ -1,6 +1,12 @@
 // ----------------------------------------------------------------------
 // sequencer_model_tb.sv    trim search around the channel model
 // ----------------------------------------------------------------------
+//
+// Each search starts on a channel that is still settling: level is held
+// high for HOLD_NS after the start pulse, and the search must wait for
+// a slot of level low before its first strobe. The true code is the one
+// whose threshold, with the DAC half a step low as in the search, lies
+// just below the test charge.
 
 `timescale 1ns / 1ps
 
@@ -15,8 +21,13 @@ module sequencer_model_tb;
   localparam real STROBE_NS     = STROBE_CYCLES * CLOCK_NS;
   localparam real PERIOD_NS     = PERIOD_CYCLES * CLOCK_NS;
   localparam int  STROBES       = 7 * VOTES;
-  localparam int  SEARCH_LIMIT  = SETTLE_CYCLES + STROBES * PERIOD_CYCLES + 100;
+  localparam int  SETTLE_LIMIT  = 1000;
+  localparam int  SEARCH_LIMIT  = SETTLE_LIMIT + SETTLE_CYCLES + STROBES * PERIOD_CYCLES + 100;
   localparam int  HOLD_CYCLES   = 400;
+
+  // level held high after start for 3.6 slots: without the wait, four of
+  // the seven votes of bit 6 would fire
+  localparam real HOLD_NS       = 3.6 * PERIOD_NS + 17.0;
 
   // test charge and calibration
   localparam real TEST_FC       = 10.0;
@@ -39,14 +50,23 @@ module sequencer_model_tb;
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
   logic [6:0] trim  = 7'd21;
-  logic       level, hit;
+  logic       level, hit, part_level;
+  logic       level_hold = 1'b0;
   logic [6:0] code, result;
-  logic       strobe, busy, done;
+  logic       strobe, busy, done, half;
   real        part_offset_mv = 0.0;
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
   sequencer dut (.*);
+
+  // the channel's level, or high while it settles after power-up
+  assign level = part_level | level_hold;
+
+  // A part whose threshold at code 64 lies below the baseline keeps
+  // level high after the hold, and its wait runs to the limit.
+  logic high_after_hold = 1'b0;
+  always @(negedge level_hold) high_after_hold = part_level;
 
   channel_model #(.SEED(PART_SEED)) part (
     .particle    (1'b0),
@@ -54,10 +74,11 @@ module sequencer_model_tb;
     .strobe      (strobe),
     .inject_fc   (TEST_FC),
     .code        (code),
+    .half        (half),
     .offset_mv   (part_offset_mv),
     .step_scale  (1.0),
     .noise_on    (1'b1),
-    .level       (level),
+    .level       (part_level),
     .hit         (hit)
   );
 
@@ -68,6 +89,7 @@ module sequencer_model_tb;
   logic       reference_strobe    = 1'b0;
   real        reference_fc        = 0.0;
   logic [6:0] reference_code      = 7'd0;
+  logic       reference_half      = 1'b1;   // thresholds as the search sees them
   real        reference_offset_mv = 0.0;
   logic       reference_level, reference_hit;
 
@@ -77,6 +99,7 @@ module sequencer_model_tb;
     .strobe      (reference_strobe),
     .inject_fc   (reference_fc),
     .code        (reference_code),
+    .half        (reference_half),
     .offset_mv   (reference_offset_mv),
     .step_scale  (1.0),
     .noise_on    (1'b0),
@@ -200,10 +223,15 @@ module sequencer_model_tb;
   // checks
   // --------------------------------------------------------------------
 
-  int failures     = 0;
-  int strobe_count = 0;
+  int      failures     = 0;
+  int      strobe_count = 0;
+  realtime first_strobe = 0.0;
 
-  always @(posedge strobe) strobe_count++;
+  always @(posedge strobe) begin
+    if (strobe_count == 0) first_strobe = $realtime;
+    strobe_count++;
+  end
+
 
   // busy high and done low on every clock edge of a search, sampled
   // before the edge updates them
@@ -212,6 +240,12 @@ module sequencer_model_tb;
 
   always @(posedge clk)
     if (searching && (busy !== 1'b1 || done !== 1'b0)) flag_errors++;
+
+  // half high on every clock edge of a search, and low while idle
+  int half_errors = 0;
+
+  always @(posedge clk)
+    if (searching ? half !== 1'b1 : (busy === 1'b0 && half !== 1'b0)) half_errors++;
 
   // Votes judged from the ports by the sequencer's rule, against the
   // true code. Noise turns some of them, which the majority must outvote.
@@ -238,7 +272,7 @@ module sequencer_model_tb;
 
   // reduction xor is x when any bit is x or z
   function automatic bit outputs_known();
-    return (^{code, strobe, busy, done, result}) !== 1'bx;
+    return (^{code, strobe, busy, done, result, half}) !== 1'bx;
   endfunction
 
   task automatic wait_cycles(input int cycles);
@@ -256,15 +290,19 @@ module sequencer_model_tb;
     reached = strobe_count >= count;
   endtask
 
-  // a start pulse of one cycle; busy must rise and done fall with it
+  // A start pulse of one cycle; busy must rise and done fall with it.
+  // Level is held high from the start pulse for HOLD_NS.
   realtime begin_time;
 
   task automatic begin_search(input int true_code, output bit started);
     strobe_count  = 0;
     flag_errors   = 0;
+    half_errors   = 0;
     wrong_votes   = 0;
     true_code_now = true_code;
     @(negedge clk) start = 1'b1;
+    level_hold = 1'b1;
+    level_hold <= #(HOLD_NS) 1'b0;
     @(negedge clk) start = 1'b0;
     begin_time = $realtime;
     started    = busy === 1'b1 && done === 1'b0;
@@ -280,23 +318,41 @@ module sequencer_model_tb;
       cycles++;
     end
     searching = 1'b0;
-    flags_ok  = flag_errors == 0 && done === 1'b1 && busy === 1'b0;
+    flags_ok  = flag_errors == 0 && half_errors == 0 && done === 1'b1 && busy === 1'b0;
   endtask
 
   // result, done and busy after a search, and held while idle
   task automatic finish_search(input string name, input int true_code, input bit flags_ok,
                                input int cycles, input bit extra_ok);
     logic [6:0] found;
-    bit         ok, held;
-    found = result;
+    bit         ok, held, waited;
+    real        first_us, first_ns;
+    string      wait_end;
+    found    = result;
+    // The first strobe comes SETTLE_CYCLES after a slot of level low
+    // that follows the hold, or after the limit. busy rose half a cycle
+    // after the start pulse.
+    first_ns = first_strobe - (begin_time - 0.5 * CLOCK_NS);
+    first_us = first_ns / 1000.0;
+    if (high_after_hold) begin
+      wait_end = "limit";
+      waited   = first_ns == (SETTLE_LIMIT + SETTLE_CYCLES) * CLOCK_NS;
+    end else begin
+      wait_end = "slot of level low";
+      first_ns = first_ns - (HOLD_NS - 0.5 * CLOCK_NS);
+      waited   = first_ns >= PERIOD_NS + SETTLE_CYCLES * CLOCK_NS
+                 && first_ns <= PERIOD_NS + (SETTLE_CYCLES + 3) * CLOCK_NS;
+    end
     ok    = flags_ok && extra_ok && outputs_known() && found == 7'(true_code) && code == trim
-            && strobe_count == STROBES;
+            && strobe_count == STROBES && waited;
     wait_cycles(HOLD_CYCLES);
     held = done && !busy && !strobe && result == found && code == trim && strobe_count == STROBES;
     report(name, ok && held,
            $sformatf({"result %0d, done %b busy %b, %0d strobes, %0d cycles, %0d flag errors, ",
-                      "held %b, %0d votes turned by noise"},
-                     found, done, busy, strobe_count, cycles, flag_errors, held, wrong_votes));
+                      "%0d half errors, first strobe %.2f us after busy (%s), held %b, ",
+                      "%0d votes turned by noise"},
+                     found, done, busy, strobe_count, cycles, flag_errors, half_errors, first_us,
+                     wait_end, held, wrong_votes));
   endtask
 
   // --------------------------------------------------------------------

@@ -7,9 +7,9 @@
 module sequencer_reset_tb;
 
   localparam real CLOCK_NS      = 50.0;
-  localparam int  SEARCH_LIMIT  = 40 + 49 * 200 + 100;   // settling, 49 slots, margin
+  localparam int  SEARCH_LIMIT  = 1000 + 40 + 49 * 200 + 100;   // wait, settling, 49 slots, margin
   localparam int  RESET_CYCLES  = 10;
-  localparam int  OUTPUT_BITS   = 17;
+  localparam int  OUTPUT_BITS   = 18;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b1;
@@ -17,7 +17,7 @@ module sequencer_reset_tb;
   logic [6:0] trim  = 7'd21;
   logic       level, hit;
   logic [6:0] code, result;
-  logic       strobe, busy, done;
+  logic       strobe, busy, done, half;
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
@@ -30,6 +30,7 @@ module sequencer_reset_tb;
     .strobe      (strobe),
     .inject_fc   (10.0),
     .code        (code),
+    .half        (half),
     .offset_mv   (0.0),
     .step_scale  (1.0),
     .noise_on    (1'b1),
@@ -44,7 +45,7 @@ module sequencer_reset_tb;
   function automatic int unknown_bits();
     logic [OUTPUT_BITS-1:0] outputs;
     int                     count;
-    outputs = {code, strobe, busy, done, result};
+    outputs = {code, strobe, busy, done, result, half};
     count   = 0;
     for (int i = 0; i < OUTPUT_BITS; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;

@@ -6,9 +6,11 @@
 // sequencer and ideal comparator. The comparator fires for trial codes
 // at or below the true code: level already high below the baseline code,
 // otherwise a hit pulse some hundreds of ns after the strobe's leading
-// edge. With seven votes, three votes of every step are wrong. Prints one
-// line per check, then sequencer.unknown_outputs and, last,
-// sequencer.failures; exits non-zero on any failure.
+// edge. With seven votes, three votes of every step are wrong. half must
+// follow busy, and the search must wait after start until level has been
+// low for a slot, or for the settle limit. Prints one line per check,
+// then sequencer.unknown_outputs and, last, sequencer.failures; exits
+// non-zero on any failure.
 
 `timescale 1ns / 1ps
 
@@ -21,10 +23,11 @@ module sequencer_harness #(
   localparam int    STROBE_CYCLES = 20;
   localparam int    PERIOD_CYCLES = 200;
   localparam int    SETTLE_CYCLES = 40;
+  localparam int    SETTLE_LIMIT  = 1000;
   localparam real   CLOCK_NS      = 50.0;
   localparam real   STROBE_NS     = STROBE_CYCLES * CLOCK_NS;
   localparam real   PERIOD_NS     = PERIOD_CYCLES * CLOCK_NS;
-  localparam int    SEARCH_LIMIT  = SETTLE_CYCLES + 7 * VOTES * PERIOD_CYCLES + 100;
+  localparam int    SEARCH_LIMIT  = SETTLE_LIMIT + SETTLE_CYCLES + 7 * VOTES * PERIOD_CYCLES + 100;
 
   // wrong-vote modes
   localparam int    WRONG_NONE   = 0;  // every vote right
@@ -37,7 +40,7 @@ module sequencer_harness #(
   logic [6:0] trim  = 7'd64;
   logic       level, hit;
   logic [6:0] code, result;
-  logic       strobe, busy, done;
+  logic       strobe, busy, done, half;
 
   int failures        = 0;
   int unknown_samples = 0;
@@ -71,12 +74,14 @@ module sequencer_harness #(
   int         wrong_mode = WRONG_NONE;
   logic [6:0] wrong_mask = 7'd0;
   int         vote       = 0;
+  int         fixed_trim = -1;   // trim before the search, random when negative
 
   logic level_static    = 1'b0;  // threshold below the baseline
   logic level_injection = 1'b0;  // injection crosses the threshold
   logic level_dip       = 1'b0;  // wrong vote below the baseline
+  logic level_hold      = 1'b0;  // channel not yet settled after power-up
 
-  assign level = (level_static & ~level_dip) | level_injection;
+  assign level = (level_static & ~level_dip) | level_injection | level_hold;
 
   function automatic logic [6:0] draw_mask();
     logic [6:0] mask;
@@ -146,12 +151,22 @@ module sequencer_harness #(
 
   int      strobe_count  = 0;
   int      timing_errors = 0;
+  int      half_errors   = 0;
   realtime strobe_rise   = 0.0;
   realtime code_change   = 0.0;
+  realtime busy_rise     = 0.0;
+  realtime first_strobe  = 0.0;
 
   always @(code) code_change = $realtime;
+  always @(posedge busy) busy_rise = $realtime;
+
+  // half high exactly while busy, and at every strobe
+  always @(negedge clk)
+    if (watching && half !== busy) half_errors++;
 
   always @(posedge strobe) begin
+    if (half !== 1'b1) half_errors++;
+    if (strobe_count == 0) first_strobe = $realtime;
     if (strobe_count > 0 && $realtime - strobe_rise != PERIOD_NS) timing_errors++;
     if ($realtime - code_change < 1000.0) timing_errors++;
     strobe_rise = $realtime;
@@ -163,13 +178,13 @@ module sequencer_harness #(
 
   function automatic bit outputs_unknown();
     // reduction xor is x when any bit is x or z
-    return (^{code, strobe, busy, done, result}) === 1'bx;
+    return (^{code, strobe, busy, done, result, half}) === 1'bx;
   endfunction
 
   always @(negedge clk)
     if (watching && outputs_unknown()) unknown_samples++;
 
-  always @(code or strobe or busy or done or result)
+  always @(code or strobe or busy or done or result or half)
     if (watching && outputs_unknown()) unknown_samples++;
 
   // --------------------------------------------------------------------
@@ -195,20 +210,23 @@ module sequencer_harness #(
     baseline   = baseline_value;
     wrong_mode = mode;
     trim       = 7'(draw(0, 127));
+    if (fixed_trim >= 0) trim = 7'(fixed_trim);
     #1;
     level_static = (int'(code) < baseline);
     wait_cycles(100);
     strobe_count  = 0;
     timing_errors = 0;
+    half_errors   = 0;
   endtask
 
   // reset from power-up
   task automatic power_up();
     rst_n = 1'b0;
     #30;
-    report("reset", !outputs_unknown() && !busy && !done && !strobe && result == 7'd0
+    report("reset", !outputs_unknown() && !busy && !done && !strobe && !half && result == 7'd0
            && code == trim,
-           $sformatf("code %0d busy %b done %b strobe %b result %0d", code, busy, done, strobe, result));
+           $sformatf("code %0d busy %b done %b strobe %b half %b result %0d", code, busy, done, strobe,
+                     half, result));
     wait_cycles(4);
     @(negedge clk) rst_n = 1'b1;
     watching = 1'b1;
@@ -220,20 +238,36 @@ module sequencer_harness #(
     errors = 0;
     for (int value = 0; value < 128; value += 9) begin
       @(negedge clk) trim = 7'(value);
-      #1 if (code != trim || busy || strobe) errors++;
+      #1 if (code != trim || busy || strobe || half) errors++;
     end
     report("idle trim", errors == 0, $sformatf("%0d mismatches of code against trim", errors));
   endtask
 
-  // one full search
+  // One full search, started with level settled. The first strobe rises
+  // a slot of level low and SETTLE_CYCLES after busy; level may take up
+  // to 300 ns and the synchroniser to fall when the trim code lay below
+  // the baseline.
   task automatic search(input int true_value, input int baseline_value, input int mode);
+    search_waiting(true_value, baseline_value, mode, "search", 0.0,
+                   (PERIOD_CYCLES + SETTLE_CYCLES) * CLOCK_NS,
+                   (PERIOD_CYCLES + SETTLE_CYCLES + 9) * CLOCK_NS);
+  endtask
+
+  // A search whose first strobe must rise between first_low and
+  // first_high after busy; level is held high for hold_ns after busy
+  // when hold_ns is above zero.
+  task automatic search_waiting(input int true_value, input int baseline_value, input int mode,
+                                input string name, input real hold_ns,
+                                input real first_low, input real first_high);
     int      cycles;
-    realtime begin_time, search_ns;
-    bit      ok, done_cleared, held;
+    realtime begin_time, search_ns, first_ns;
+    bit      ok, done_cleared, held, first_ok;
     logic [6:0] found;
     prepare(true_value, baseline_value, mode);
+    if (hold_ns > 0.0) level_hold = 1'b1;
     pulse_start();
     begin_time = $realtime;
+    if (hold_ns > 0.0) level_hold <= #(busy_rise + hold_ns - $realtime) 1'b0;
     #1 done_cleared = !done && busy;
     cycles = 0;
     while (!done && cycles < SEARCH_LIMIT) begin
@@ -242,16 +276,48 @@ module sequencer_harness #(
     end
     search_ns = $realtime - begin_time;
     found = result;
-    ok = done_cleared && done && !busy && found == 7'(true_value) && code == trim
-         && strobe_count == 7 * VOTES && timing_errors == 0;
+    first_ns = first_strobe - busy_rise;
+    first_ok = first_ns >= first_low && first_ns <= first_high;
+    ok = done_cleared && done && !busy && !half && found == 7'(true_value) && code == trim
+         && strobe_count == 7 * VOTES && timing_errors == 0 && first_ok;
     // result and done hold while idle
     wait_cycles(400);
-    held = done && result == found && strobe_count == 7 * VOTES && code == trim;
-    report($sformatf("search true=%0d baseline=%0d wrong=%0d/%0d", true_value, baseline_value,
+    held = done && !half && result == found && strobe_count == 7 * VOTES && code == trim;
+    report($sformatf("%s true=%0d baseline=%0d wrong=%0d/%0d", name, true_value, baseline_value,
                      mode == WRONG_NONE || VOTES == 1 ? 0 : 3, VOTES),
-           ok && held,
-           $sformatf("result %0d, %0d strobes, %0d timing errors, %.1f us, held %b",
-                     found, strobe_count, timing_errors, search_ns / 1000.0, held));
+           ok && held && half_errors == 0,
+           $sformatf({"result %0d, %0d strobes, %0d timing errors, first strobe %.2f us after busy ",
+                      "(%.2f to %.2f), %0d half errors, %.1f us, held %b"},
+                     found, strobe_count, timing_errors, first_ns / 1000.0, first_low / 1000.0,
+                     first_high / 1000.0, half_errors, search_ns / 1000.0, held));
+  endtask
+
+  // Waits after start: level low from the start gives exactly one slot;
+  // level held high and released off the clock edges gives one slot
+  // after the synchroniser sees it low; level high for ever at code 64
+  // (threshold below the baseline) gives the settle limit, then the
+  // search as before.
+  task automatic settle_waits();
+    real hold_ns, slot_ns;
+    slot_ns = (PERIOD_CYCLES + SETTLE_CYCLES) * CLOCK_NS;
+    // trim at or above the baseline, so that level never rises
+    fixed_trim = 100;
+    search_waiting(47, 20, WRONG_NONE, "wait level low", 0.0, slot_ns, slot_ns);
+    fixed_trim = -1;
+    // held 3.4 slots after start, a true code under 64 so that a vote
+    // during the hold would turn bit 6; wrong votes after it
+    hold_ns = 3.4 * PERIOD_NS + 13.0;
+    search_waiting(47, 20, WRONG_RANDOM, "wait level held", hold_ns,
+                   hold_ns + slot_ns + CLOCK_NS, hold_ns + slot_ns + 2.0 * CLOCK_NS);
+    // held for 35 us, so that the slot of level low ends inside the limit
+    hold_ns = 35000.0 + 7.0;
+    search_waiting(56, 50, WRONG_EARLY, "wait level held 35 us", hold_ns,
+                   hold_ns + slot_ns + CLOCK_NS, hold_ns + slot_ns + 2.0 * CLOCK_NS);
+    // level high for ever at code 64: baselines above 64
+    search_waiting(100, 80, WRONG_NONE, "wait limit", 0.0,
+                   (SETTLE_LIMIT + SETTLE_CYCLES) * CLOCK_NS, (SETTLE_LIMIT + SETTLE_CYCLES) * CLOCK_NS);
+    search_waiting(127, 90, WRONG_RANDOM, "wait limit", 0.0,
+                   (SETTLE_LIMIT + SETTLE_CYCLES) * CLOCK_NS, (SETTLE_LIMIT + SETTLE_CYCLES) * CLOCK_NS);
   endtask
 
   // a second start while busy changes nothing
@@ -290,11 +356,12 @@ module sequencer_harness #(
     strobes_at_reset = strobe_count;
     rst_n = 1'b0;
     #2;
-    ok_during = !busy && !strobe && !done && code == trim && result == 7'd0 && !outputs_unknown();
+    ok_during = !busy && !strobe && !done && !half && code == trim && result == 7'd0
+                && !outputs_unknown();
     #987;
     rst_n = 1'b1;
     wait_cycles(600);
-    ok_after = !busy && !strobe && !done && code == trim && strobe_count == strobes_at_reset;
+    ok_after = !busy && !strobe && !done && !half && code == trim && strobe_count == strobes_at_reset;
     @(negedge clk) trim = ~trim;
     #1 ok_after = ok_after && code == trim;
     report("reset in mid-search", ok_during && ok_after,
@@ -310,6 +377,7 @@ module sequencer_harness #(
       search(true_codes[i], true_codes[i] + 1 < 20 ? true_codes[i] + 1 : 20, WRONG_EARLY);
       search(true_codes[i], true_codes[i] + 1 < 50 ? true_codes[i] + 1 : 50, WRONG_RANDOM);
     end
+    settle_waits();
     start_while_busy();
     reset_mid_search();
     search(63, 50, WRONG_RANDOM);

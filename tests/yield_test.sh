@@ -18,14 +18,20 @@ figure() { sed -n "s/^$2 = //p" <<< "$1"; }
 run() { bash benches/yield.sh -p $cases/channel_model.par "$@" 2>&1; }
 
 # Parts equal to the nominal one: its threshold at code 64 is 11.38 fC
-# and a step is 0.185 mV over 0.223 mV/fC, 0.83 fC, so every part keeps
-# code 62 at 9.71 fC, the largest code below 10 fC.
+# and a step is 0.185 mV over 0.223 mV/fC, 0.83 fC, so code 62 lies at
+# 9.71 fC and code 63 at 10.57 fC. The centred search keeps 62, whose
+# threshold lies within half a step of 10 fC. Code 63's threshold in the
+# search, half a step lower, lies only 0.8 noise sigma above the test
+# charge, so a part keeps 63 now and then by noise (one of the six with
+# seed 1), and at least half of them keep 62.
 output=$(run -n 6 -m $cases/narrow_mismatch.par -o "$work/narrow")
 check "narrow population runs" "$([ $? -eq 0 ] && echo 1)"
 check "nominal slope" "$(awk -v value="$(figure "$output" mv_per_fc)" 'BEGIN { exit !(value > 0.21 && value < 0.235) }' && echo 1)"
-check "narrow codes are 62" "$([ "$(figure "$output" code_min)" = 62 ] && [ "$(figure "$output" code_max)" = 62 ] && echo 1)"
-check "narrow thresholds below 10 fC" "$(awk -v low="$(figure "$output" trimmed_min_fc)" -v high="$(figure "$output" trimmed_max_fc)" \
-  'BEGIN { exit !(low > 9.5 && high <= 10.0) }' && echo 1)"
+check "narrow codes are 62, or 63 by noise" "$([ "$(figure "$output" code_min)" = 62 ] && [ "$(figure "$output" code_max)" -le 63 ] \
+  && echo 1)"
+check "narrow thresholds at code 62, or 63 by noise" "$(awk -v low="$(figure "$output" trimmed_min_fc)" \
+  -v high="$(figure "$output" trimmed_max_fc)" -v mean="$(figure "$output" trimmed_mean_fc)" \
+  'BEGIN { exit !(low > 9.5 && low < 9.9 && high < 10.7 && mean < 10.14) }' && echo 1)"
 check "narrow yield is whole" "$([ "$(figure "$output" yield_pct)" = 100.00 ] && [ "$(figure "$output" failures)" = 0 ] \
   && [ "$(figure "$output" stretch_failures)" = 0 ] && echo 1)"
 
@@ -74,6 +80,10 @@ for name in garbled partial absent; do
   run -n 2 -m $cases/${name}_mismatch.par -o "$work/$name" > /dev/null
   check "$name mismatch file fails" "$([ $? -ne 0 ] && echo 1)"
 done
+
+# the vote bench runs a fixed count of channels with a fixed seed
+run -v -n 3 > /dev/null
+check "vote bench takes no channel count" "$([ $? -eq 2 ] && echo 1)"
 
 echo "yield.failures = $failures"
 [ "$failures" -eq 0 ]

@@ -13,8 +13,9 @@ C {devices/iopin.sym} -560 -860 0 0 {name=p2 lab=vref}
 C {devices/ipin.sym} -560 -820 0 0 {name=p3 lab=bias_dac_source}
 C {devices/ipin.sym} -560 -780 0 0 {name=p4 lab=bias_dac_sink}
 C {devices/opin.sym} -560 -740 0 0 {name=p5 lab=vth}
-C {devices/iopin.sym} -560 -700 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -560 -660 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -560 -700 0 0 {name=p8 lab=half}
+C {devices/iopin.sym} -560 -660 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -560 -620 0 0 {name=p7 lab=vss}
 T {reference amplifier: holds bias_dac_source on vref} -60 -1420 0 0 0.3 0.3 {}
 T {The string current is vref over 256 segments plus the bias cell's share on bias_dac_source,
 divided by 18. The step is then vref times a ratio of like segments, and the share, which rises
@@ -112,11 +113,61 @@ C {devices/lab_pin.sym} 1520 -600 0 0 {name=l47 lab=vss}
 T {one unit, 0.26 uA out of the bottom;
 source and sink are alike, since
 their difference flows into vref} 1440 -540 0 0 0.2 0.2 {}
-T {string, tap 50 on vref} 1840 -1420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 -1200 0 0 {name=segment[127:0] W=1.41 L=1.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1900 -1230 0 0 {name=l48 lab=t[128:51],vref,t[49:1]}
-C {devices/lab_pin.sym} 1900 -1170 0 0 {name=l49 lab=t[127:51],vref,t[49:0]}
+T {string, tap 50 on vref through the half switches} 1840 -1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -1200 0 0 {name=segment[127:51] W=1.41 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -1230 0 0 {name=l48 lab=t[128:52]}
+C {devices/lab_pin.sym} 1900 -1170 0 0 {name=l49 lab=t[127:51]}
 C {devices/lab_pin.sym} 1880 -1200 0 0 {name=l50 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 -1200 0 0 {name=segment[49:0] W=1.41 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 -1230 0 0 {name=lh1 lab=t[50:1]}
+C {devices/lab_pin.sym} 2200 -1170 0 0 {name=lh2 lab=t[49:0]}
+C {devices/lab_pin.sym} 2180 -1200 0 0 {name=lh3 lab=vss}
+T {half step: vref on tap 50 (half low) or on the middle of segment 50 (half high)} 1840 -960 0 0 0.3 0.3 {}
+T {Segment 50 is four units of the string's segment, two in series and two such strings in parallel:
+one segment from tap 50 to tap 51, with half_tap at half of it. vref on half_tap lowers every tap by
+half a step, I R/2 with the string current I above and below alike, while the sequencer searches.} 1840 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 -760 0 0 {name=half_lower[1:0] W=1.41 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -790 0 0 {name=lh4 lab=half_tap,half_tap}
+C {devices/lab_pin.sym} 1900 -730 0 0 {name=lh5 lab=t[50],t[50]}
+C {devices/lab_pin.sym} 1880 -760 0 0 {name=lh6 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 -760 0 0 {name=half_upper[1:0] W=1.41 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 -790 0 0 {name=lh7 lab=t[51],t[51]}
+C {devices/lab_pin.sym} 2200 -730 0 0 {name=lh8 lab=half_tap,half_tap}
+C {devices/lab_pin.sym} 2180 -760 0 0 {name=lh9 lab=vss}
+T {units of the string's own size,
+so that half_tap stays at half of
+the step over temperature, corner
+and the units' mismatch} 1860 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -760 0 0 {name=tie_low W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 2480 -760 0 0 {name=lh10 lab=half_bar}
+C {devices/lab_pin.sym} 2520 -790 0 0 {name=lh11 lab=t[50]}
+C {devices/lab_pin.sym} 2520 -730 0 0 {name=lh12 lab=vref}
+C {devices/lab_pin.sym} 2520 -760 0 0 {name=lh13 lab=vss}
+T {on while half is low; lvt, since
+plain NMOS nearly turns off at ss with
+vref at 0.8 V; 10/0.15 in two fingers:
+0.17 kOhm at tt, 0.26 at ss: the string's
+few nA of imbalance move tap 50 by 1 uV} 2440 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 -760 0 0 {name=tie_high W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {devices/lab_pin.sym} 2780 -760 0 0 {name=lh14 lab=half}
+C {devices/lab_pin.sym} 2820 -790 0 0 {name=lh15 lab=half_tap}
+C {devices/lab_pin.sym} 2820 -730 0 0 {name=lh16 lab=vref}
+C {devices/lab_pin.sym} 2820 -760 0 0 {name=lh17 lab=vss}
+T {matches tie_low, on while half is high} 2740 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -560 0 0 {name=half_up W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} 2480 -560 0 0 {name=lh18 lab=half}
+C {devices/lab_pin.sym} 2520 -590 0 0 {name=lh19 lab=vdd}
+C {devices/lab_pin.sym} 2520 -560 0 0 {name=lh20 lab=vdd}
+C {devices/lab_pin.sym} 2520 -530 0 0 {name=lh21 lab=half_bar}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -560 0 0 {name=half_down W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} 2780 -560 0 0 {name=lh22 lab=half}
+C {devices/lab_pin.sym} 2820 -590 0 0 {name=lh23 lab=half_bar}
+C {devices/lab_pin.sym} 2820 -560 0 0 {name=lh24 lab=vss}
+C {devices/lab_pin.sym} 2820 -530 0 0 {name=lh25 lab=vss}
+T {half's inverter, sized as the code inverters; tie_high turns on
+before tie_low turns off when half rises (both on for a few ns
+is harmless); when half falls the string floats for the
+inverter's delay, a few ns} 2440 -500 0 0 0.2 0.2 {}
 T {L 1.9 gives 0.185 mV per step at 0.26 uA, tt:
 0.72 fC at Cf 3.9 pF;
 each segment its own instance for mismatch} 1860 -1140 0 0 0.2 0.2 {}
@@ -139,7 +190,7 @@ Plain NMOS nearly turned off at ss with vref at 0.80 V, so the tree uses lvt.} 5
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=even1[63:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 T {bit 0, even inputs; 0.5/0.15 lvt} 740 350 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 780 300 0 0 {name=g1e lab=code_bar[0]}
-C {devices/lab_pin.sym} 820 270 0 0 {name=d1e lab=t[126:52:2],vref,t[48:0:2]}
+C {devices/lab_pin.sym} 820 270 0 0 {name=d1e lab=t[126:0:2]}
 C {devices/lab_pin.sym} 820 330 0 0 {name=s1e lab=level1[63:0]}
 C {devices/lab_pin.sym} 820 300 0 0 {name=b1e lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=odd1[63:0] W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}

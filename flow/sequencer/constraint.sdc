@@ -23,11 +23,11 @@ set_timing_derate -late  1.05
 
 set tester_inputs   [get_ports {start trim[*]}]
 set tester_outputs  [get_ports {busy done result[*]}]
-set channel_outputs [get_ports {code[*] strobe}]
+set channel_outputs [get_ports {code[*] strobe half}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# DAC code inverters and the injector's gates, with their wires
+# DAC code and half inverters and the injector's gates, with their wires
 set_load 0.010 $channel_outputs
 set_load 0.020 $tester_outputs
 
@@ -46,7 +46,7 @@ set_output_delay -clock clk -min  0.0 $tester_outputs
 # ----------------------------------------------------------------------
 
 # The DAC and the injector settle over microseconds. The budget only
-# keeps code and strobe edges close to the clock edge.
+# keeps code, strobe and half edges close to the clock edge.
 set_output_delay -clock clk -max 10.0 $channel_outputs
 set_output_delay -clock clk -min  0.0 $channel_outputs
 

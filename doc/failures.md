@@ -141,3 +141,47 @@ Four slips of the model bench failed its first runs. `ac lin 2 100k 10meg` gave 
 ## 35. Benches that worked round a mended model
 
 The model first took up a new part offset only at a code change or a charge. Once the model was mended to take it up at once, the sequencer bench and the yield bench still stepped the code away and back, with comments that described the old behaviour; both steps and comments are gone. The model's threshold bench and the yield bench each had their own copy of the detector-pulse trial and the bisection, and now share one probe, benches/model_probe.sv; the sequencer bench keeps its own, since it bisects with injections timed as the sequencer's votes.
+
+## 36. Reset too weak to count at the instrument's rate
+
+Two 200 fC pulses gave two hits only 2 to 5 us apart, and a nA of detector leakage moved the threshold by 0.97 fC at tt and 1.56 fC at ss (design review R23, R25). Both came from the reset's rest resistance: its replica carried 253 nA, so the rest time constant was 0.74 us and a saturated hit discharged at 253 nA. The reset now carries about ten times the current (MRST three times its replica, replica fed 0.9 uA), which cuts the time constant, the discharge time and the leakage shift alike. The analysis and the figures are in the count-rate note (doc/count_rate.md).
+
+## 37. Faster reset bent the charge gain and spent the phase margin
+
+With the tenfold reset, the ballistic deficit depends on charge: a small hit decays exponentially while it rises, a large one discharges at a fixed current. In the first cuts the peak per unit charge at 2 pC stood 12 to 23% above that at 10 fC (schematic, tt), and the integral error at ss read 0.84 to 1.41%. One cut with degenerated sinks left 54.9 deg of phase margin at tt with no detector (row stability, at least 55). The cut that stands keeps the replica at 0.9 uA, a 20 x 20 um load capacitor, and a top mirror of W = 20 um, L = 1 um with cascodes of W = 10 um, whose lighter mirror node raises its pole: 62.3 deg at tt on the schematic, integral error 1.07% at ss_cap_low and 1.14% at ss.
+
+## 38. Replica current loads the amplifier's output
+
+The reset's replica draws its 0.9 uA from the feedback node, which is the output, so the amplifier must source it and rests with an offset of about -1.5 mV (0.83 uA over 0.55 mS). A matched source of the same current into the output took the offset away but not its drift over temperature (entry 39). The offset is kept; the recovery bench holds it under 2 mV (goal rest_offset), at 1.18 mV at tt on the schematic.
+
+## 39. Top mirror at the edge of triode drifted the threshold
+
+After the reset change, a 27 C trim of the nominal part read 12.41 fC at -20 C at tt (row trim_cold, 8 to 12 fC; extracted amplifier). The amplifier's rest offset rose by 0.52 mV from -20 to 70 C, 3.2 fC at the peak gain. Current probes in a schematic run showed the top mirror's output side 2.4% above its diode side at -20 C and 4.3% at 70 C: the 7 kOhm resistor of the self-biased cascode left MP1 and MP2 only 0.15 V, at the edge of triode, where the 10 to 16 mV between their drains moves their currents. A longer pair or longer cascodes did not help. RTOP is now 20 kOhm (L = 40 um), MP1 and MP2 have 0.3 V, the mirror error is 0.6 to 1.1%, and the offset drift is 0.29 mV. The channel bench at tt then reads 10.02 fC trimmed, 10.53 fC at -20 C and 8.78 fC at 70 C with the amplifier as a schematic, and 10.51, 11.34 and 9.09 fC with it redrawn and extracted. What is left grows at 70 C: the cascode bias is a strongly inverted diode whose voltage rises by 1.7 mV/K, so the output cascode keeps only 0.10 V at 70 C and the loop gain falls to 43 dB at ff.
+
+## 40. Noise toward 900 e: three attempts
+
+The issue's ENC was 1350 e at ss, with the folding sinks' share above the input pair's and vref's diode at 678 e (design review R27). Three attempts were run, each at ss on the schematic with the noise bench:
+1. Reset, tail and pair currents (tail 70 to 85 uA, reset replica 0.6 to 1.5 uA): 1023 to 1186 e. The faster reset's own noise grew as fast as the pair's share fell.
+2. Degenerated folding sinks (res_high_po under each sink, the bias diode on the same ratio of resistors): 892 to 988 e. The best, 892 e, left 54.9 deg of phase margin and was dropped; the cut that stands read 955 e at ss and 867 e at tt.
+3. vref's diode at twice its area with a 58 pF lvt gate capacitor and a filtered gate drive in the bias cell: 807 e at ss on the extracted amplifier.
+The shares at ss after the third are printed by the noise bench (reset, pair, vref, mirror, resistors, sinks).
+
+## 41. Start-up of the discriminator's wells, and vref on the supply
+
+The discriminator's input device now sits in its own well. Its first well resistors were PMOS pseudo-resistors; after the 10 us supply ramp they held level high for more than 50 us, since their off current charges the well slowly. They are res_high_po of about 0.4 MOhm now, and the start-up bench reads level low at 19.0 us at tt and 25.1 us at ss. vref was a resistor-fed diode from vdd and followed it by a few percent (design review R38); it is now fed by degenerated slices from a vref over R generator with a filtered gate, and the bias bench reads 2 to 3.3 mV per volt of supply.
+
+## 42. Traps of the count-rate, supply and trim benches
+
+ngspice's control language compares strings in `if` only as numbers, so the benches test numeric flags. A `stop when` condition ends the search run at the sequencer's done, so results are read at the last point, and the ramp run reads the supply at its last point, not its first, which is 0 V. The noise bench printed each figure twice once both runs used `print all`; it now prints each once.
+
+## 43. Model released its comparator above the trip point
+
+The new discriminator trips below its threshold: its block table reads an overdrive of -0.02 mV at 0.87 mV and -0.87 mV at 15.5 mV. The model released its decision once v fell below Vt, so a pulse that reached the trip point was released at once and its level never rose, and the model's thresholds sat 26 to 31% above the transistors' (23.9 fC at code 120, row model_agreement at most 1 fC). The model now releases at the lower of Vt and the trip point, and a level once set off always rises, since the table's trip point is the pulse that gives one. The model's Cf, taken from the transimpedance at 1 MHz (5.74 pF), also held the reset's gate capacitance, which a hit saturates away: the amplifier's gain rises from 0.1645 mV/fC at 10 fC to 0.209 at 2 pC, and no rise time could follow that. Cf, R_rest and the rise are now fitted together to the amplifier's peaks at 10, 50 and 200 fC and 2 pC.
+
+## 44. Recovery bench left at code 64
+
+With the rest offset of entry 38, code 64 put the threshold near 22 fC, and the recovery bench's 20 fC hit 50 us after 2 pC fired only at ff (row recovery_edge, extracted amplifier). The bench now takes its code as a trim would (benches/trim_code.spice), like the hit-count and supply benches. Its first cut wrote the flag of that file into a here-document that bash expands, under `set -u`, so the deck lost its transients; the flag is now escaped.
+
+## 45. Planted DAC fault no longer bit under the centred search
+
+The planted slip of the DAC's reference bank (6 units in place of 18, a step three times too large) was caught by the model's trim yield while the search was one-sided. With the centred search a step of 3.2 fC leaves trimmed thresholds within 1.6 fC of 10 fC, and the model's 200 virtual channels all trimmed within 8.42 to 11.82 fC (yield.sh on the model parameters of a tt run with the step tripled). The slip is now a bank of 4 units, a step 4.5 times too large, for which the same run gives 79.5%.
