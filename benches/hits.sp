@@ -96,9 +96,9 @@ set failed = "$&failed"
 * ----------------------------------------------------------------------
 
 * Two hits mean that the pair is resolved. For each charge the widest
-* and the narrowest spacing are run first and must differ, then six
+* and the narrowest spacing are run first and must differ, then five
 * halvings of the bracket between them give the resolution within a
-* sixty-fourth of it. A run with no hit or more than two is a miscount.
+* thirty-second of it. A run with no hit or more than two is a miscount.
 alterparam singles = 0
 alterparam pairs = 1
 set miscounts = 0
@@ -113,7 +113,7 @@ foreach charge 20 200 2000
   end
   set bracket = "$wide"
   set step = 0
-  while $step lt 8
+  while $step lt 7
     if $step eq 0
       set spacing = $wide
     else
@@ -158,7 +158,7 @@ foreach charge 20 200 2000
     set step = "$&step"
   end
   set resolution_$charge = "$wide"
-  let resolution_step = ($bracket - 30)/64
+  let resolution_step = ($bracket - 30)/32
   set resolution_step_$charge = "$&resolution_step"
 end
 

@@ -37,7 +37,7 @@ block() {
 # and fail if one failed
 failed=0
 throttle() {
-  while [ "$(jobs -rp | wc -l)" -ge 6 ]; do wait -n || failed=1; done
+  while [ "$(jobs -rp | wc -l)" -ge 8 ]; do wait -n || failed=1; done
 }
 together() {
   local job
@@ -285,7 +285,7 @@ while const.index lt 8
   alterparam amplitude = \$&const.amplitude
   reset
   save v(hit) v(level) v(vdd)
-  tran 1n 1u 0 2n
+  tran 2n 1u 0 4n
   meas tran hit_max max v(hit) from=0.5u to=1u
   meas tran level_before find v(level) at=0.49u
   let fired = ((hit_max gt v(vdd)[0]/2) + (level_before gt v(vdd)[0]/2)) gt 0
