@@ -15,9 +15,8 @@ import sys
 
 SHOWN = {
     "csa": ["phase_margin_deg"],
-    "disc": ["offset_mv", "delay_10mv_ns", "hit_ns", "hit_count", "rearm_ns",
-             "timing_peak_v", "inner_low_v"],
-    "dac": ["lsb_uv", "step_drift_pct", "min_step_uv", "dnl_lsb", "decode_error_uv"],
+    "disc": ["offset_mv", "gain_db", "delay_10", "hit_width"],
+    "dac": ["lsb_uv", "min_step_uv", "dnl_lsb", "inl_lsb", "step_cold_pct"],
     "startup": ["vref_v", "hit"],
     "injection": ["cinj_measured_ff", "injected_fc"],
 }

@@ -245,9 +245,9 @@ the other blocks from their schematics with estimated wire loads.
        ``pair_resolution_200fc`` (at most 500 ns, goal 250 ns), stretch
        row ``pair_resolution_2000fc``, one hit for each single pulse from
        12 fC to 2 pC and none for no charge.
-     - Met, extracted: 106 to 166 ns for 20 fC pairs, 237 to 443 ns for
-       200 fC pairs, 574 to 807 ns for 2 pC pairs; the 250 ns goal is
-       missed at tt, ss and ff for 200 fC pairs (signoff/pending).
+     - Met, extracted: 121 to 182 ns for 20 fC pairs, 273 to 424 ns for
+       200 fC pairs, 648 to 802 ns for 2 pC pairs; the 250 ns goal is
+       missed at every corner for 200 fC pairs (signoff/pending).
    * - R24
      - The search keeps the largest code under the test charge, so the
        trimmed threshold is one-sided and misses the 1 fC stretch.
@@ -293,7 +293,9 @@ the other blocks from their schematics with estimated wire loads.
      - A one-shot whose re-arm does not follow the passives.
      - ``make crossings``: ``disc_pair`` and ``disc_edges`` at every
        crossing (doc/crossings.md); stretch row ``rearm`` in CI.
-     - See doc/crossings.md; 15 to 21 ns of re-arm at the CI corners.
+     - Met: disc_pair and disc_edges at every crossing, re-arm 22 ns at
+       ff with high passives (doc/crossings.md); 15 to 21 ns at the CI
+       corners.
    * - R29
      - The vote is barely exercised on the model: each true code lies
        midway between thresholds.
@@ -302,8 +304,8 @@ the other blocks from their schematics with estimated wire loads.
        the test charge, with seven votes and with one.
      - Model bench, stretch rows ``vote7_wrong_bits``, ``vote7_spread``,
        ``vote1_wrong_bits`` and ``vote1_spread``.
-     - Reported, model: 12 wrong bits and 0.61 fC with seven votes, 24 and
-       0.66 fC with one, 64 channels.
+     - Reported, model: 11 wrong bits and 0.47 fC with seven votes, 22 and
+       0.52 fC with one, 64 channels.
    * - R30
      - Adjacent anode pads make the neighbours count every large hit.
      - Serious
@@ -368,4 +370,4 @@ the other blocks from their schematics with estimated wire loads.
      - Supply bench at every corner: row ``supply_step_hits`` (no hit for
        +/-50 mV), stretch row ``supply_fire_step`` with a goal of 100 mV.
      - Met, extracted: no hit for +/-20, +/-50 and +/-100 mV; the
-       smallest step that fires is 170 to 258 mV.
+       smallest step that fires is 181 to 269 mV.

@@ -13,10 +13,10 @@ tulip-anode is a charge-sensitive readout channel for one anode pad of the multi
                          inject_high, inject_low                        vth
                                                                          |
  bias: beta multiplier, start-up,      dac: 128 res_high_po segments, tap 50 on vref, string
- vref at the NMOS zero-TC point  ----> current vref over 256 segments with a PTAT share,
-                                       7-level switch tree <-- code[6:0]
+ vref from a vref/R generator    ----> current vref over 256 segments with a PTAT share,
+ through degenerated slices            7-level switch tree <-- code[6:0]; half: half a step lower
                                                                          |
- clk, rst_n, start, level, hit, trim[6:0] --> sequencer --> code[6:0], strobe, busy, done, result[6:0]
+ clk, rst_n, start, level, hit, trim[6:0] --> sequencer --> code[6:0], strobe, busy, done, result[6:0], half
 
  cinj_ref: 20 units of the Cf array's MIM, read by the tester to set the injector step
 ```
@@ -25,38 +25,47 @@ The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subc
 
 ## 2. Results
 
-The next table gives the figures of one run of `make test` on a clean clone of commit e9e9f46 with the shared folder beside it and an empty HOME (`signoff run signoff/channel.toml` and `signoff run signoff/csa.toml` both ended SIGNOFF PASS; 26.1 minutes on 8 cores, on one of the slower machines of its kind; a second clean-clone run on commit 33ad858, after the review's changes to the benches, passed in 26.7 minutes). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
+The next table gives the figures of one run of `make test` on a clean clone of commit af1a154 with the shared folder beside it and an empty HOME: `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN for one goal only, listed in `signoff/pending` (two 200 fC pulses resolved at 250 ns), with every row met; the run took 43.1 minutes on 8 cores while `make crossings` and `make trim-yield` ran beside it, and the run of the commit before it, e81c6b3, 43.2 minutes alone; both are over the project's aim of 30 minutes (doc/simulation-time.md). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|
-| Threshold after a transistor-level trim, typical | 8 to 12 fC | 9.50 fC (code 61) | tt |
-| Threshold after trim, every corner | 8 to 12 fC | 9.07 to 10.03 fC | tt, ss, ff, ss_cap_low |
-| Threshold after trim, mismatch samples | 8 to 12 fC | 8.93 to 10.03 fC | tt, ss, ff |
-| Threshold after trim within 1 fC (stretch) | 9 to 11 fC | missed: 8.93 fC at ss, sample 2 | tt, ss, ff |
-| Threshold at code 64 before trim, signed (reported) | | -4.5 to 21.6 fC over the samples; 9.0 to 15.7 fC nominal | tt, ss, ff |
-| Threshold step between the trimmed code and the next | (reported) | 0.92 to 1.11 fC | tt, ss, ff, ss_cap_low |
-| Threshold of a 27 C trim at -20 C and 70 C (own rows) | 8 to 12 fC | 9.91 and 8.59 fC; all 8 samples 8.28 to 11.09 fC (`make trim-record` on commit cd36937, same circuit) | tt |
-| Injector error measured as charge (own goal) | 0.5 fC | 0.03 to 0.08 fC | tt, ss, ff, ss_cap_low |
-| Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 0.19% (0.18% with low MIM) | ss, ss_cap_low |
-| ENC, estimate from .noise, 1 kHz to 1 MHz, 5 pF | 1500 e rms | 1017 to 1350 e rms | tt, ss, ff, ss_cap_low |
-| ENC at out minus vth, the discriminator's input (reported) | | 1117 to 1550 e rms | tt, ss, ff, ss_cap_low |
-| Residual 50 us after 2 pC, both leakage signs | 5 fC | 0 fC | tt, ss, ff, ss_cap_low |
+| Threshold after a transistor-level trim, typical | 8 to 12 fC | 10.51 fC (code 53) | tt |
+| Threshold after trim, every corner | 8 to 12 fC | 9.79 to 10.58 fC | tt, ss, ff, ss_cap_low |
+| Threshold after trim, mismatch samples | 8 to 12 fC | 9.87 to 10.84 fC | tt, ss, ff |
+| Threshold after trim within 1 fC (stretch) | 9 to 11 fC | met: 9.87 to 10.84 fC | tt, ss, ff |
+| Trim started 1 us after a 10 us supply ramp (own row) | 8 to 12 fC | 10.52 and 9.80 fC | tt, ss |
+| Threshold of a 27 C trim at -20 C and 70 C (own rows) | 8 to 12 fC | 11.34 and 9.09 fC | tt |
+| Threshold change per nA of leakage after trim (own row) | 0.25 fC/nA | -0.098 and -0.117 fC/nA | tt, ss |
+| Threshold at code 64 before trim, signed (reported) | | 18.1 to 26.6 fC nominal | tt, ss, ff, ss_cap_low |
+| Codes between the trimmed code and each end of the range (reported) | | 42 or more below, 58 or more above | mismatch samples |
+| Injector error measured as charge (own goal) | 0.5 fC | 0.07 to 0.19 fC | tt, ss, ff, ss_cap_low |
+| Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 1.26% (1.16% with low MIM) | ss, ss_cap_low |
+| ENC, estimate from .noise, 1 kHz to 1 MHz, 5 pF | 1500 e rms | 582 to 806 e rms | tt, ss, ff, ss_cap_low |
+| ENC within 900 e (stretch) | 900 e rms | met: 806 e rms at ss | tt, ss, ff, ss_cap_low |
+| ENC at out minus vth, the discriminator's input (reported) | | 965 to 1377 e rms | tt, ss, ff, ss_cap_low |
+| Residual 50 us after 2 pC, both leakage signs | 5 fC | 0.001 fC or less | tt, ss, ff, ss_cap_low |
 | New discriminator edge from 20 fC after 2 pC | yes | yes | tt, ss, ff, ss_cap_low |
-| Phase margin, Cdet 0 to 10 pF | 55 deg | 63.6 deg or more (ff, Cdet 0) | tt, ss, ff, ss_cap_low |
-| Phase margin of the drawn amplifier alone, Cdet 0 | 55 deg | 64.5 deg or more | tt, ss, ff |
-| Start-up from a 10 us ramp, 20 fC hit at 100 us | fires | fires | tt, ss, ff, ss_cap_low |
-| Power at rest | 360 uW | 282 uW | tt |
-| Hits for one pulse of 12, 20, 100, 500 fC and 2 pC; for none | exactly 1; 0 | 1; 0 | tt, ss, ff, ss_cap_low |
-| Pulse-pair resolution, two 20 fC pulses (reported) | | 0.90 to 1.45 us | tt, ss, ff, ss_cap_low |
-| DAC step drift, -20 and 70 C against 27 C (own row) | 2% | 0.41% or less | tt, ss, ff |
-| Smallest DAC step over codes 32 to 127 (own row) | above 0 | 171 uV or more | mismatch samples |
-| Drawn amplifier: DRC, LVS, area | clean, match | clean, match, 180 x 80 um | |
-| Model threshold against the transistors, codes 56 to 120 | 1 fC | 0.41 fC (model) | tt |
-| Trim yield, 200 virtual channels (own row) | 100% | 100%; 1000 channels in `doc/trim_yield.md`: 100%, 8.81 to 10.18 fC (model) | tt |
+| Phase margin, Cdet 0 to 10 pF | 55 deg | 58.9 deg or more (ff, Cdet 0) | tt, ss, ff, ss_cap_low |
+| Phase margin of the drawn amplifier alone, Cdet 0 | 55 deg | 62.6 deg or more (tt) | tt, ss, ff |
+| Start-up from a 10 us ramp, 20 fC hit at 60 us | fires | fires; level low from 14.7 to 25.1 us | tt, ss, ff, ss_cap_low |
+| Power at rest | 360 uW | 343 uW | tt |
+| Hits for one pulse of 12, 20, 100, 200, 500 fC and 2 pC; for none | exactly 1; 0 | 1; 0 | tt, ss, ff, ss_cap_low |
+| Two 20 fC pulses resolved (own row; goal 250 ns) | 500 ns | 121 to 182 ns | tt, ss, ff, ss_cap_low |
+| Two 200 fC pulses resolved (own row; goal 250 ns) | 500 ns | 121 to 182 ns0 | tt, ss, ff, ss_cap_low |
+| Two 2 pC pulses resolved (reported) | | 121 to 182 ns00 | tt, ss, ff, ss_cap_low |
+| Hits for supply steps of +/-20, +/-50, +/-100 mV, 1 ns edges, no charge (own row at 50 mV) | 0 | 0 | tt, ss, ff, ss_cap_low |
+| Smallest supply step that fires (goal 100 mV) | | 181 mV or more | tt, ss, ff, ss_cap_low |
+| DAC step drift, -20 and 70 C against 27 C (own row) | 2% | 0.39% or less | tt, ss, ff |
+| DAC half step while the sequencer searches (own rows) | 0.4 to 0.6 step | 0.4996 to 0.5005 step | tt, ss, ff, ss_cap_low, mismatch samples |
+| Smallest DAC step over codes 32 to 127 (own row) | above 0 | 173 uV or more | mismatch samples |
+| Drawn amplifier: DRC, LVS, area | clean, match | clean, match, 200 x 80 um | |
+| Model threshold against the transistors, codes 56 to 120 | 1 fC | 0.76 fC (model) | tt |
+| Trim yield, 200 virtual channels (own row) | 100% | 100% (model) | tt |
+| Vote on 64 channels within one noise sigma of 10 fC: wrong bits, trimmed sigma (stretch) | | 11 wrong bits, 0.47 fC with seven votes; 22 and 0.52 fC with one (model) | tt |
 | Sequencer bench around the model; unknown outputs after reset | 0; 0 | 0 failures; 0 unknown bits (Icarus) | |
-| Stock flow: routing violations, worst setup and hold slack, slow and fast, 5% derate | 0; 0 ns; 0 ns | 0; +4.39 ns; +0.153 ns | |
+| Stock flow: routing violations, worst setup and hold slack, slow and fast, 5% derate | 0; 0 ns; 0 ns | 0; +4.39 ns; +0.142 ns | |
 
-Every figure not yet met is listed in `signoff/pending`. The records outside CI are `doc/trim_record.md` (drift and code scan of the mismatch samples), `doc/crossings.md` and `doc/trim_yield.md`; `doc/design_review.rst` holds the review's findings and the runs that cover them.
+Every figure not yet met is listed in `signoff/pending`. The records outside CI are `doc/crossings.md`, `doc/trim_yield.md` and `doc/trim_record.md` (drift and code scan of the mismatch samples, last made on commit cd36937, before the faster reset; not re-run on this circuit); `doc/count_rate.md` gives the analysis of the count rate; `doc/design_review.rst` holds the review's findings and the runs that cover them.
 
 ## 3. Use
 

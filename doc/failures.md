@@ -104,7 +104,7 @@ With the co-simulated slot cut from 10 to 5 us, the baseline still sat 43.6 uV f
 
 ## 26. One-shot busy for 275 ns with high passives
 
-At ff, 70 C with resistors and MIM high, a crossing outside CI, the one-shot's hit lasts 145 ns and it re-arms 275 ns after level falls, so the discriminator bench's two level edges 250 ns apart give one hit. The timing chain is res_high_po into MIM, so its delay follows both passive corners, from 81 ns of hit at ss_cap_low to 145 ns here. It is not mended: each edge still gives at most one hit, the channel's pulse-pair resolution is 0.9 us or more, and a shorter chain would bring the hit at ss_cap_low near the 60 ns that the sequencer needs. The case is listed in signoff/pending.
+At ff, 70 C with resistors and MIM high, a crossing outside CI, the one-shot's hit lasts 145 ns and it re-arms 275 ns after level falls, so the discriminator bench's two level edges 250 ns apart give one hit. The timing chain is res_high_po into MIM, so its delay follows both passive corners, from 81 ns of hit at ss_cap_low to 145 ns here. It is not mended: each edge still gives at most one hit, the channel's pulse-pair resolution is 0.9 us or more, and a shorter chain would bring the hit at ss_cap_low near the 60 ns that the sequencer needs. The case was listed in signoff/pending. The redesigned discriminator's one-shot no longer re-arms through that chain: at this crossing it re-arms 22 ns after level falls and both edges give hits (`make crossings` on commit af1a154), and the pending row is gone.
 
 ## 27. Planted schematic fault no longer reached the simulation
 
