@@ -49,7 +49,7 @@ if [ $vote = 1 ]; then
   mkdir -p "$folder"
   folder=$(cd "$folder" && pwd)
   cp "$parameters" "$folder/channel_model.par"
-  iverilog -g2012 -Wall -s vote_tb -o "$folder/vote_tb.vvp" "$root/rtl/sequencer.sv" \
+  iverilog -g2012 -Wall -I "$root/benches" -s vote_tb -o "$folder/vote_tb.vvp" "$root/rtl/sequencer.sv" \
     "$root/rtl/channel_model.sv" "$root/benches/model_probe.sv" "$root/benches/vote_tb.sv" \
     > "$folder/build_vote.log" 2>&1 ||
     { cat "$folder/build_vote.log" >&2; echo "error: the vote bench does not compile" >&2; exit 1; }
@@ -77,7 +77,7 @@ cp "$mismatch" "$folder/model_mismatch.par"
 image=$folder/yield_tb_$channels.vvp
 log=$folder/yield_$channels.log
 
-iverilog -g2012 -Wall -s yield_tb -Pyield_tb.CHANNELS="$channels" -Pyield_tb.SEED="$seed" \
+iverilog -g2012 -Wall -I "$root/benches" -s yield_tb -Pyield_tb.CHANNELS="$channels" -Pyield_tb.SEED="$seed" \
   -o "$image" "$root/rtl/sequencer.sv" "$root/rtl/channel_model.sv" "$root/benches/model_probe.sv" \
   "$root/benches/yield_tb.sv" \
   > "$folder/build_$channels.log" 2>&1 ||

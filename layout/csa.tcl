@@ -449,20 +449,18 @@ rect metal1 [expr {[unit_x 0] - 1.6}] 47.45 [expr {[unit_x 0] - 0.8}] 75.55
 rect metal1 [expr {[unit_x 14] + 0.8}] 47.45 [expr {[unit_x 14] + 1.6}] 75.55
 
 # s1, s2 and sb from the sink row
-set s1_x 60.5
-set s2_x 61.5
-stack 2 3 $s1_x 4.4
-vwire metal3 $s1_x 4.4 45.5 0.4
-stack 2 3 $s1_x 45.5
-hwire metal2 [unit_x 7] $s1_x 45.5 0.36
-vwire metal2 [unit_x 7] 45.5 $bottom 0.3
-via 1 [unit_x 7] $bottom
-stack 2 3 $s2_x 6.2
-vwire metal3 $s2_x 6.2 46.4 0.4
-stack 2 3 $s2_x 46.4
-hwire metal2 [unit_x 8] $s2_x 46.4 0.36
-vwire metal2 [unit_x 8] 46.4 $bottom 0.3
-via 1 [unit_x 8] $bottom
+# source_up X Y0 Y1 UNIT: a sink's source from its bar at Y0 up metal3 at
+# X to Y1, then across to its degeneration unit and down to the unit's end
+proc source_up {x y0 y1 unit} {
+  stack 2 3 $x $y0
+  vwire metal3 $x $y0 $y1 0.4
+  stack 2 3 $x $y1
+  hwire metal2 [unit_x $unit] $x $y1 0.36
+  vwire metal2 [unit_x $unit] $y1 $::bottom 0.3
+  via 1 [unit_x $unit] $::bottom
+}
+source_up 60.5 4.4 45.5 7
+source_up 61.5 6.2 46.4 8
 stack 2 3 $sb_x 5.3
 vwire metal3 $sb_x 5.3 $bottom 0.4
 stack 1 3 $sb_x $bottom

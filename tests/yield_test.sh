@@ -60,7 +60,7 @@ check "record lists the failing parts" "$([ $? -eq 0 ] && [ "$(grep -c '^| [0-9]
 # direct PARAMETERS MISMATCH NAME: the bench with its parameters overridden
 direct() {
   mkdir -p "$work/$3"
-  iverilog -g2012 -Wall -s yield_tb $1 -o "$work/$3/yield_tb.vvp" \
+  iverilog -g2012 -Wall -I benches -s yield_tb $1 -o "$work/$3/yield_tb.vvp" \
     rtl/sequencer.sv rtl/channel_model.sv benches/model_probe.sv benches/yield_tb.sv &&
     cp $cases/channel_model.par "$cases/$2" "$work/$3/" &&
     (cd "$work/$3" && vvp -n yield_tb.vvp +model_parameters=channel_model.par +mismatch="$2")
