@@ -11,6 +11,8 @@
 # hit counts within 1 us of the pulse, as in the sequencer's vote, and a
 # comparator already high before the pulse counts as fired. A result at
 # either end of the range is refused, since the threshold may lie beyond.
+# The fixture's time-step guard holds steps near 1 ns through the
+# amplifier's rise, so the longest step elsewhere is 20 ns.
 bisection() {
   local label=$1 code=$2 low=$3 high=$4 steps=$5 temperature=$6
   cat <<EOF
@@ -27,7 +29,7 @@ while const.index lt $steps
   reset
   option temp=$temperature
   save v(hit) v(level) v(vdd) v(xdut.out) v(xdut.xcore.vth)
-  tran 10n 1.5u 0 5n
+  tran 20n 1.5u 0 20n
   meas tran hit_max max v(hit) from=0.5u to=1.5u
   meas tran level_before find v(level) at=0.49u
   meas tran vth_before find v(xdut.xcore.vth) at=0.49u

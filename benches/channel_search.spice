@@ -19,6 +19,19 @@ vclock clock 0 sin({vdd/2} {vdd/2} 20meg 0 0 0)
 vreset reset_n 0 pwl(0 0 {reset_at} 0 {reset_at+2n} {vdd})
 vstart start 0 pwl(0 0 {start_at} 0 {start_at+2n} {vdd} {start_at+0.2u} {vdd} {start_at+0.202u} 0)
 
+* Time-step guard on each rising strobe edge: the edge, high-passed with
+* 17 ns, sets the size of a 100 MHz sine on a dummy node, so that the
+* step control takes steps of about 1 ns through the amplifier's
+* response to each injection, whose time the sequencer sets. With steps
+* of 10 ns and no guard, the injection's peak came out some 6 % high
+* against the detector pulse's, and the search kept codes one step high.
+bguard_edge guard_edge 0 v=v(strobe)
+cguard_edge guard_edge guard_envelope 1p
+rguard_edge guard_envelope 0 16.7k
+bguard_strobe guard_strobe 0 v=0.2*max(v(guard_envelope),0)*sin(6.283e8*time)
+rguard_strobe guard_strobe guard_strobe_c 1k
+cguard_strobe guard_strobe_c 0 1p
+
 xsequencer clock reset_n start level hit trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + code_drive6 code_drive5 code_drive4 code_drive3 code_drive2 code_drive1 code_drive0
 + strobe_drive busy done result6 result5 result4 result3 result2 result1 result0

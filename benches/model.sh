@@ -82,7 +82,7 @@ for charge in $charges; do
 alterparam qcharge = ${charge}f
 reset
 save v(out)
-tran 1n 2.5u 0 1n
+tran 1n 2.5u 0 5n
 meas tran base find v(out) at=0.49u
 meas tran top max v(out) from=0.5u to=1.5u
 let peak${charge}_mv = 1000*(top - base)
@@ -414,9 +414,15 @@ echo "threshold_error_fc = ${worst#-}"
 # ----------------------------------------------------------------------
 
 # 200 virtual channels with this run's parameters and the mismatch of
-# the record in benches/model_mismatch.par; make trim-yield runs 1000
+# the record in benches/model_mismatch.par; make trim-yield runs 1000.
+# The vote's bench (below) runs beside it.
 bash "$root/benches/yield.sh" -n 200 -s 1 -p "$work/channel_model.par" \
-  -m "$root/benches/model_mismatch.par" -o "$work/yield" > "$work/yield.out"
+  -m "$root/benches/model_mismatch.par" -o "$work/yield" > "$work/yield.out" &
+yield_job=$!
+bash "$root/benches/yield.sh" -v -p "$work/channel_model.par" -o "$work/vote" > "$work/vote.out" &
+vote_job=$!
+wait $yield_job || { echo "error: the yield bench failed; see $work/yield.out" >&2; exit 1; }
+wait $vote_job || { echo "error: the vote bench failed; see $work/vote.out" >&2; exit 1; }
 for name in yield_pct code_min code_max trimmed_min_fc trimmed_max_fc trimmed_sigma_fc failures unfinished; do
   value=$(figure "$name" "$work/yield.out")
   echo "trim_$name = $value"
@@ -429,7 +435,6 @@ done
 # 64 virtual channels with this run's parameters, each with its threshold
 # within one noise sigma of the test charge, searched with seven votes a
 # trial code and with one: the wrong bit decisions and the trimmed spread
-bash "$root/benches/yield.sh" -v -p "$work/channel_model.par" -o "$work/vote" > "$work/vote.out"
 for votes in 7 1; do
   for name in wrong_bits wrong_channels trimmed_sigma_fc trimmed_min_fc trimmed_max_fc; do
     echo "vote${votes}_$name = $(figure "votes${votes}_$name" "$work/vote.out")"

@@ -185,3 +185,7 @@ With the rest offset of entry 38, code 64 put the threshold near 22 fC, and the 
 ## 45. Planted DAC fault no longer bit under the centred search
 
 The planted slip of the DAC's reference bank (6 units in place of 18, a step three times too large) was caught by the model's trim yield while the search was one-sided. With the centred search a step of 3.2 fC leaves trimmed thresholds within 1.6 fC of 10 fC, and the model's 200 virtual channels all trimmed within 8.42 to 11.82 fC (yield.sh on the model parameters of a tt run with the step tripled). The slip is now a bank of 4 units, a step 4.5 times too large, for which the same run gives 79.5%.
+
+## 46. Time steps too long for the amplifier's rise
+
+The threshold runs took steps of 5 ns at most, and the co-simulated search 10 ns. A step study on one mismatch sample at tt (the bisection at its trimmed code 45, schematic amplifier) read 10.51, 10.58, 10.84, 10.96 and 10.99 fC with steps of at most 20, 10, 5, 2.5 and 1 ns. The amplifier's peak for a 10.9 fC detector pulse came out 2.4% high with 5 ns steps (1.856 mV against 1.812 mV with 0.25 ns steps), and the injection's peak some 6% high against the detector pulse's in the search's 10 ns steps. So the search kept codes one step high: the mismatch run's trimmed thresholds read 9.87 to 10.84 fC, and read 9.57 to 10.58 fC once both were mended, with the extracted amplifier. Forced time points (a pulse source with a corner every 2 ns) gave the right peak at three times the run's time, since each breakpoint restarts the integration. The fix is a time-step guard: a 100 MHz sine on a dummy RC node, decaying in 17 ns from the detector pulse (benches/part.spice, benches/model_amplifier.spice) or from each rising strobe edge (benches/channel_search.spice), which the step control follows with steps near 1 ns through the amplifier's rise. The threshold runs then take steps of 20 ns elsewhere and give the 1 ns result, 10.99 fC, in 14% less time; the search takes 23% more steps. In the whole signoff run, the model's agreement with the transistors went from 0.76 to 0.32 fC, the injector error from 0.19 to 0.07 fC, and the nominal part's 27 C trim reads 8.16 fC at 70 C (row trim_hot, at least 8): the drift from the trim, -1.45 fC at 70 C, is as before, but the trim no longer sits some 0.4 fC high.
