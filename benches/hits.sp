@@ -22,6 +22,21 @@ isingle2000 0 input pulse(0 {2p*per_charge*singles}   11.8u 0.5n 0.5n 4.5n 1)
 ifirst  0 input pulse(0 {pair_charge*per_charge*pairs} {pair_at} 0.5n 0.5n 4.5n 1)
 isecond 0 input pulse(0 {pair_charge*per_charge*pairs} {pair_at+spacing} 0.5n 0.5n 4.5n 1)
 
+* Time-step guard, as in the part's fixture: a 100 MHz sine decaying in
+* 17 ns from each pulse, on a dummy node, so that the step control takes
+* steps of about 1 ns through the amplifier's rise, and 20 ns may be the
+* longest step elsewhere.
+iguard12   0 guard sin(0 {1m*singles} 100meg 0.8u  60meg)
+iguard20   0 guard sin(0 {1m*singles} 100meg 2.8u  60meg)
+iguard100  0 guard sin(0 {1m*singles} 100meg 4.8u  60meg)
+iguard200  0 guard sin(0 {1m*singles} 100meg 6.8u  60meg)
+iguard500  0 guard sin(0 {1m*singles} 100meg 8.8u  60meg)
+iguard2000 0 guard sin(0 {1m*singles} 100meg 11.8u 60meg)
+iguard_first  0 guard sin(0 {1m*pairs} 100meg {pair_at} 60meg)
+iguard_second 0 guard sin(0 {1m*pairs} 100meg {pair_at+spacing} 60meg)
+rguard_hits guard 0 1k
+cguard_hits guard 0 1p
+
 * gear integration: the trapezoidal rule rings on the one-shot's logic
 .option method=gear klu
 
@@ -43,8 +58,11 @@ alterparam singles = 1
 alterparam pairs = 0
 reset
 
-* steps of 5 ns at most keep the one-shot's logic resolved
-tran 10n 18u 0 5n
+* The guard holds the amplifier's rise, and the step control follows the
+* one-shot's logic: with 20 ns steps the counts and spacings read as with
+* 5 ns at tt and ss, but for the 200 fC pair at ss, one bisection step
+* shorter (394 against 424 ns), as the pulse's peak is no longer high.
+tran 20n 18u 0 20n
 
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let hit_high = v(hit) gt half
@@ -128,7 +146,7 @@ foreach charge 20 200 2000
     alterparam spacing = $&spacing_s
     reset
     let stop = 0.3u + $spacing*1n + 0.6u
-    tran 10n $&stop 0 5n
+    tran 20n $&stop 0 20n
     let half = 0.5*v(vdd)[length(v(vdd))-1]
     let hit_high = v(hit) gt half
     let points = length(hit_high)

@@ -130,7 +130,7 @@ transient() {
 alterparam ileak = $leakage
 reset
 save v(xdut.out) v(hit) v(vdd) $saved
-tran 10n 56u 0 5n
+tran 20n 56u 0 20n
 let reset_current = $reset_current
 let replica_current = $replica_current
 meas tran base find v(xdut.out) at=1.9u
@@ -163,8 +163,9 @@ EOF
 }
 
 # One run for each leakage sign after the rest levels. Gear integration,
-# since the trapezoidal rule rings on the monostable's logic, and steps
-# of 5 ns at most keep that logic resolved.
+# since the trapezoidal rule rings on the monostable's logic. The guards
+# on both hits hold the amplifier's rise, and 20 ns is the longest step:
+# the figures read as with 5 ns steps at tt and ss.
 cat > "$work/recovery.sp" <<EOF
 * recovery bench
 .include $header
@@ -175,6 +176,10 @@ cat > "$work/recovery.sp" <<EOF
 * second hit, 50 us after the first
 .param qsecond=20f tsecond={tcharge+50u}
 isecond 0 input pulse(0 {-qsecond/5n} {tsecond} 0.5n 0.5n 4.5n 1)
+* time-step guard on the second hit, as the part's fixture has on the first
+vguard_second guard_second 0 sin(0 1 100meg {tsecond} 60meg)
+rguard_second guard_second guard_second_c 1k
+cguard_second guard_second_c 0 1p
 
 .param qcharge=2p
 

@@ -27,13 +27,14 @@ set num_threads=1
 * the code where a trim would set the threshold, from the powered part;
 * then the ramp from zero with no operating point, 20 fC at 60 us, more
 * than twice the longest settling that the bench reads (25 us at ss)
+* with the part's time-step guard on the hit and 20 ns steps elsewhere
 .include trim_code.spice
 alterparam supply_start = 0
 alterparam qcharge = 20f
 alterparam tcharge = 60u
 reset
 save v(vdd) v(hit) v(level) v(xdut.out) v(xdut.xcore.vref) v(xdut.xcore.vth)
-tran 20n 64u 0 5n uic
+tran 20n 64u 0 20n uic
 meas tran level_before max v(level) from=55u to=59.9u
 meas tran hit_after max v(hit) from=60u to=63u
 meas tran vref_v find v(xdut.xcore.vref) at=59u
