@@ -94,13 +94,13 @@ the other blocks from their schematics with estimated wire loads.
      - Minor
      - Codes 56 to 120.
      - Model bench, row ``model_agreement``; it prints the codes it compares.
-     - Met: the largest difference is 0.41 fC over codes 56, 72, 88, 104 and 120 at tt.
+     - Met: the largest difference is 0.32 fC over codes 56, 72, 88, 104 and 120 at tt.
    * - R9
      - The time table left out the build, the flow and the faults.
      - Minor
      - Every step is timed on a clean clone.
      - The simulation-time record.
-     - Met: 26.1 minutes for the whole CI on a clean clone, with the model, the flow and their faults.
+     - Met: every step is timed; 15.3 minutes for the whole CI on a clean clone of commit 7772618 on one machine, about 40 on the slower machine of the earlier records (simulation-time record).
    * - R10
      - Figures disagreed between sections of the plan.
      - Minor
@@ -222,7 +222,7 @@ the other blocks from their schematics with estimated wire loads.
      - The co-simulated search uses a 5 us slot, and the threshold runs
        share one ngspice process.
      - A timed clean-clone CI, in the simulation-time record.
-     - Met: 26.1 minutes on 8 cores with the model, the flow and their faults added (19.8 before them), on a machine where the first build's search ran about three times slower than where it was built.
+     - Open: 15.3 minutes on 8 cores for the clean-clone CI of commit 7772618 on the machine of the simulation-time record; the slower machine of the earlier records took 43.2 minutes for commit e81c6b3, over the 30-minute aim (simulation-time record).
    * - R22
      - One code step is worth 0.8 to 1.1 fC near 10 fC, and the search's
        error is one-sided.
@@ -232,7 +232,7 @@ the other blocks from their schematics with estimated wire loads.
      - Channel bench ``step_near_threshold_fc``; stretch row
        ``trim_mismatch_stretch``.
      - Met since R24's centred search: 1.07 fC a step at tt; every
-       mismatch sample trims within 9.87 to 10.84 fC.
+       mismatch sample trims within 9.57 to 10.58 fC.
    * - R23
      - Two 200 fC pulses give two hits only 2 to 5 us apart, and two
        20 fC pulses 0.9 to 1.45 us apart; at 10^6 counts a second a 3 us
@@ -245,9 +245,9 @@ the other blocks from their schematics with estimated wire loads.
        ``pair_resolution_200fc`` (at most 500 ns, goal 250 ns), stretch
        row ``pair_resolution_2000fc``, one hit for each single pulse from
        12 fC to 2 pC and none for no charge.
-     - Met, extracted: 121 to 182 ns for 20 fC pairs, 273 to 424 ns for
+     - Met, extracted: 121 to 182 ns for 20 fC pairs, 242 to 394 ns for
        200 fC pairs, 648 to 802 ns for 2 pC pairs; the 250 ns goal is
-       missed at every corner for 200 fC pairs (signoff/pending).
+       missed at tt and ss for 200 fC pairs (signoff/pending).
    * - R24
      - The search keeps the largest code under the test charge, so the
        trimmed threshold is one-sided and misses the 1 fC stretch.
@@ -258,7 +258,7 @@ the other blocks from their schematics with estimated wire loads.
        rows ``dac_half_low`` and ``dac_half_high``; rows
        ``code_margin_low`` and ``code_margin_high``; the sequencer's bench
        and reset test cover ``half``.
-     - Met, extracted: 9.87 to 10.84 fC over the 24 samples; the half
+     - Met, extracted: 9.57 to 10.58 fC over the 24 samples; the half
        step is 0.50 of a step; 42 codes or more from each end.
    * - R25
      - Leakage after trim moves the threshold by 0.97 fC per nA at tt and
@@ -268,7 +268,7 @@ the other blocks from their schematics with estimated wire loads.
      - Channel bench at tt and ss, row ``leakage_sensitivity`` (at most
        0.25 fC per nA), from bisections at -1, 1 and 3 nA at the trimmed
        code.
-     - Met, extracted: -0.098 fC per nA at tt, -0.117 at ss.
+     - Met, extracted: -0.107 fC per nA at tt, -0.117 at ss.
    * - R26
      - The missed stretch rows are not in the list that CI prints.
      - Minor
@@ -322,7 +322,7 @@ the other blocks from their schematics with estimated wire loads.
        trim from the supply ramp at tt and ss (row ``trim_from_ramp``);
        the sequencer bench holds level high for the first slots.
      - Met, extracted: level low from 14.7 to 25.1 us; the trim from the
-       ramp reads 10.52 fC at tt and 9.80 fC at ss.
+       ramp reads 9.61 fC at tt and 9.92 fC at ss.
    * - R32
      - The binding rows would keep judging a channel that the array no
        longer contains.

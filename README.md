@@ -25,24 +25,24 @@ The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subc
 
 ## 2. Results
 
-The next table gives the figures of one run of `make test` on a clean clone of commit af1a154 with the shared folder beside it and an empty HOME: `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN for one goal only, listed in `signoff/pending` (two 200 fC pulses resolved at 250 ns), with every row met; the run took 43.1 minutes on 8 cores while `make crossings` and `make trim-yield` ran beside it, and the run of the commit before it, e81c6b3, 43.2 minutes alone; both are over the project's aim of 30 minutes (doc/simulation-time.md). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
+The next table gives the figures of the whole signoff runs of commit 7772618 (`signoff run signoff/channel.toml` and `signoff run signoff/csa.toml`). One run of `make test` on a clean clone of that commit, with the shared folder beside it and an empty HOME, took 15.3 minutes on 8 cores of this machine and gave the same figures: `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN for one goal only, listed in `signoff/pending` (two 200 fC pulses resolved at 250 ns at tt and ss), with every row met. Machines of this kind differ up to three times in speed: the same CI took 43.2 minutes on a slower one for commit e81c6b3, which is over the project's aim of 30 minutes (doc/simulation-time.md). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|
-| Threshold after a transistor-level trim, typical | 8 to 12 fC | 10.51 fC (code 53) | tt |
-| Threshold after trim, every corner | 8 to 12 fC | 9.79 to 10.58 fC | tt, ss, ff, ss_cap_low |
-| Threshold after trim, mismatch samples | 8 to 12 fC | 9.87 to 10.84 fC | tt, ss, ff |
-| Threshold after trim within 1 fC (stretch) | 9 to 11 fC | met: 9.87 to 10.84 fC | tt, ss, ff |
-| Trim started 1 us after a 10 us supply ramp (own row) | 8 to 12 fC | 10.52 and 9.80 fC | tt, ss |
-| Threshold of a 27 C trim at -20 C and 70 C (own rows) | 8 to 12 fC | 11.34 and 9.09 fC | tt |
-| Threshold change per nA of leakage after trim (own row) | 0.25 fC/nA | -0.098 and -0.117 fC/nA | tt, ss |
-| Threshold at code 64 before trim, signed (reported) | | 18.1 to 26.6 fC nominal | tt, ss, ff, ss_cap_low |
+| Threshold after a transistor-level trim, typical | 8 to 12 fC | 9.61 fC (code 52) | tt |
+| Threshold after trim, every corner | 8 to 12 fC | 9.61 to 10.39 fC | tt, ss, ff, ss_cap_low |
+| Threshold after trim, mismatch samples | 8 to 12 fC | 9.57 to 10.58 fC | tt, ss, ff |
+| Threshold after trim within 1 fC (stretch) | 9 to 11 fC | met: 9.57 to 10.58 fC | tt, ss, ff |
+| Trim started 1 us after a 10 us supply ramp (own row) | 8 to 12 fC | 9.61 and 9.92 fC | tt, ss |
+| Threshold of a 27 C trim at -20 C and 70 C (own rows) | 8 to 12 fC | 10.47 and 8.16 fC | tt |
+| Threshold change per nA of leakage after trim (own row) | 0.25 fC/nA | -0.107 and -0.117 fC/nA | tt, ss |
+| Threshold at code 64 before trim, signed (reported) | | 17.9 to 26.2 fC nominal | tt, ss, ff, ss_cap_low |
 | Codes between the trimmed code and each end of the range (reported) | | 42 or more below, 58 or more above | mismatch samples |
-| Injector error measured as charge (own goal) | 0.5 fC | 0.07 to 0.19 fC | tt, ss, ff, ss_cap_low |
-| Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 1.26% (1.16% with low MIM) | ss, ss_cap_low |
+| Injector error measured as charge (own goal) | 0.5 fC | 0.025 to 0.067 fC | tt, ss, ff, ss_cap_low |
+| Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 1.26% (1.17% with low MIM) | ss, ss_cap_low |
 | ENC, estimate from .noise, 1 kHz to 1 MHz, 5 pF | 1500 e rms | 582 to 806 e rms | tt, ss, ff, ss_cap_low |
 | ENC within 900 e (stretch) | 900 e rms | met: 806 e rms at ss | tt, ss, ff, ss_cap_low |
-| ENC at out minus vth, the discriminator's input (reported) | | 965 to 1377 e rms | tt, ss, ff, ss_cap_low |
+| ENC at out minus vth, the discriminator's input (reported) | | 965 to 1378 e rms | tt, ss, ff, ss_cap_low |
 | Residual 50 us after 2 pC, both leakage signs | 5 fC | 0.001 fC or less | tt, ss, ff, ss_cap_low |
 | New discriminator edge from 20 fC after 2 pC | yes | yes | tt, ss, ff, ss_cap_low |
 | Phase margin, Cdet 0 to 10 pF | 55 deg | 58.9 deg or more (ff, Cdet 0) | tt, ss, ff, ss_cap_low |
@@ -51,15 +51,15 @@ The next table gives the figures of one run of `make test` on a clean clone of c
 | Power at rest | 360 uW | 343 uW | tt |
 | Hits for one pulse of 12, 20, 100, 200, 500 fC and 2 pC; for none | exactly 1; 0 | 1; 0 | tt, ss, ff, ss_cap_low |
 | Two 20 fC pulses resolved (own row; goal 250 ns) | 500 ns | 121 to 182 ns | tt, ss, ff, ss_cap_low |
-| Two 200 fC pulses resolved (own row; goal 250 ns) | 500 ns | 121 to 182 ns0 | tt, ss, ff, ss_cap_low |
-| Two 2 pC pulses resolved (reported) | | 121 to 182 ns00 | tt, ss, ff, ss_cap_low |
+| Two 200 fC pulses resolved (own row; goal 250 ns) | 500 ns | 242 to 394 ns | tt, ss, ff, ss_cap_low |
+| Two 2 pC pulses resolved (reported) | | 648 to 802 ns | tt, ss, ff, ss_cap_low |
 | Hits for supply steps of +/-20, +/-50, +/-100 mV, 1 ns edges, no charge (own row at 50 mV) | 0 | 0 | tt, ss, ff, ss_cap_low |
 | Smallest supply step that fires (goal 100 mV) | | 181 mV or more | tt, ss, ff, ss_cap_low |
 | DAC step drift, -20 and 70 C against 27 C (own row) | 2% | 0.39% or less | tt, ss, ff |
 | DAC half step while the sequencer searches (own rows) | 0.4 to 0.6 step | 0.4996 to 0.5005 step | tt, ss, ff, ss_cap_low, mismatch samples |
 | Smallest DAC step over codes 32 to 127 (own row) | above 0 | 173 uV or more | mismatch samples |
 | Drawn amplifier: DRC, LVS, area | clean, match | clean, match, 200 x 80 um | |
-| Model threshold against the transistors, codes 56 to 120 | 1 fC | 0.76 fC (model) | tt |
+| Model threshold against the transistors, codes 56 to 120 | 1 fC | 0.32 fC (model) | tt |
 | Trim yield, 200 virtual channels (own row) | 100% | 100% (model) | tt |
 | Vote on 64 channels within one noise sigma of 10 fC: wrong bits, trimmed sigma (stretch) | | 11 wrong bits, 0.47 fC with seven votes; 22 and 0.52 fC with one (model) | tt |
 | Sequencer bench around the model; unknown outputs after reset | 0; 0 | 0 failures; 0 unknown bits (Icarus) | |

@@ -2,20 +2,31 @@
 
 ## 1. Measurement
 
-The whole `.ci/run` on a clean clone of commit e81c6b3 (the redesign for the count rate), with the shared folder beside it, an empty HOME and eight cores, took 43.2 minutes of wall time and 283 minutes of CPU time, against 26.1 minutes and 160 minutes for commit e9e9f46: `signoff run signoff/channel.toml` spent 33.1 minutes on its rows and 8.5 minutes on its three faults. This is over the project's aim of 30 minutes, and within CI's limit of 120. Commit af1a154 shortened the pair bisection and the discriminator table's steps; its clean-clone run took 43.1 minutes of wall time and 263 minutes of CPU time with `make crossings` and `make trim-yield` running beside it on the same machine, so it was not timed alone; its rows took 34.8 minutes and its faults 6.3, and both configurations ended as in the run before. The cut that CI still needs, about 13 minutes on this machine, is not made: the model bench and its fault's rerun take about 57 CPU minutes together (28.6 measured alone), the channel bench about 80 by the figures of section 2, and no row, sample or gate is dropped to save time. The table of section 2 gives the CPU time of each bench that the redesign added or lengthened, each run alone on one thread on this machine; the table of section 3 gives the wall time of every bench in the run on commit e9e9f46.
+The whole `.ci/run` on a clean clone of commit 7772618, with the shared folder beside it, an empty HOME and eight cores, took 15.3 minutes of wall time and 102 minutes of CPU time on the machine of this record: `signoff run signoff/channel.toml` spent 11.9 minutes on its rows and 2.3 on its three faults. The whole signoff runs of signoff/channel.toml on the same machine, each alone, read as follows.
+
+| Commit | What changed | Wall minutes | CPU minutes |
+|---|---|---|---|
+| 33ee598 | as af1a154, the last measured below | 15.4 | 103.5 |
+| 6f7214d | time-step guards on the detector pulse and each strobe (failures record, entry 46); threshold runs at 20 ns steps; the model's yield and vote side by side | 17.7 | 122.5 |
+| 7772618 | hit-count, recovery, start-up and linearity benches with guards and 20 ns steps | 16.2 | 112.8 |
+
+Machines of this kind differ up to three times in speed. The machine of the earlier records took 43.2 minutes of wall time and 283 minutes of CPU time for the whole CI of commit e81c6b3, and 43.1 and 263 for commit af1a154 (with `make crossings` and `make trim-yield` beside it), about 2.6 to 2.8 times this machine's CPU time for like benches; the clean-clone run of commit 7772618 would take about 40 to 43 minutes there. That is over the project's aim of 30 minutes, and within CI's limit of 120. The guards cost CPU time in the co-simulated search (23% more steps) and save it in the threshold runs and the four benches with fixed pulse times; what they buy is accuracy: with 5 and 10 ns steps the thresholds read 0.15 fC low and the search kept codes one step high. No row, sample or gate is dropped to save time.
 
 ## 2. New and lengthened benches
 
+The next table gives the CPU minutes of each bench that the redesign added or lengthened. Figures of commit 7772618 are the wall minutes of runs made six or nine at a time on eight cores with `signoff sim` on this machine, or of runs in the whole signoff run, eight at a time beside the model bench's own eight processes, where it says so; earlier figures are of the slower machine, one run alone on one thread.
+
 | Bench | What it runs | CPU minutes, one corner |
 |---|---|---|
-| hits | trim code; six single pulses in 18 us; three pair bisections (20 fC, 200 fC, 2 pC) of 7 runs each, 0.9 us plus the spacing | 5.5 at tt with six halvings (commit e81c6b3); five halvings since af1a154 |
-| supply | trim code; six steps of 2.5 us; the smallest firing step by four halvings for each sign | 2.6 at tt with five halvings; four since af1a154 |
-| startup | trim code; 64 us from a supply ramp at 5 ns steps | 3.3 at ss |
-| channel, nominal part at tt or ss | capacitor reference, co-simulated search (3.5 us slots), thresholds, the drift of the 27 C trim, two leakage bisections and a trim from the supply ramp | 9.3 at ss (6.5 us slots); the slot of 3.5 us shortens the search and the ramp trim by about 40% |
-| channel, mismatch sample | capacitor reference, search, two bisections of 7 runs | about 1 to 2 |
-| model | block runs, a discriminator table of 7 points of 8 runs, five channel bisections of 9 runs, the model, 200 virtual channels and the vote on 64 | 28.6 (table steps of 2 ns, commit e81c6b3; 4 ns since af1a154); its fault reruns it |
+| hits | trim code; six single pulses in 18 us; three pair bisections (20 fC, 200 fC, 2 pC) of 7 runs each, 0.9 us plus the spacing | 2.0 at tt and ss (commit 7772618, guards and 20 ns steps); 5.5 at tt with 5 ns steps and six halvings (commit e81c6b3) |
+| supply | trim code; six steps of 2.5 us; the smallest firing step by four halvings for each sign | 1.1 to 1.5 in the whole signoff run of commit 7772618; 2.6 at tt with five halvings (commit e81c6b3) |
+| startup | trim code; 64 us from a supply ramp | 0.6 at tt and ss (commit 7772618, 20 ns steps); 3.3 at ss with 5 ns steps (commit e81c6b3) |
+| channel, nominal part at tt or ss | capacitor reference, co-simulated search (3.5 us slots), thresholds, the drift of the 27 C trim, two leakage bisections and a trim from the supply ramp | 4.3 (ss) and 5.0 (tt) in the whole signoff run of commit 7772618; 9.3 at ss with 6.5 us slots (commit e81c6b3) |
+| channel, mismatch sample | capacitor reference, search, two bisections of 7 runs | 1.7 to 2.4 in the whole signoff run of commit 7772618, of which the search is about 60% |
+| model | block runs, a discriminator table of 7 points of 8 runs, five channel bisections of 9 runs, the model, 200 virtual channels and the vote on 64 | 4.4 minutes of wall time in the whole signoff run of commit 7772618, its block runs eight at a time; 28.6 CPU minutes at e81c6b3 |
 | bias | the bias cell alone: operating points, supply steps, noise | under 0.1 |
-| recovery | trim code added before its two transients of 56 us | about 3 |
+| recovery | trim code added before its two transients of 56 us | 0.8 to 0.9 at tt and ss (commit 7772618, guards and 20 ns steps); about 3 with 5 ns steps |
+| linearity | nine pulses from 10 fC to 2 pC, 3 us each | 0.6 to 0.7 at tt, ss and ss_cap_low (commit 7772618, guard and 20 ns steps); 1.2 to 2.8 with 2 ns steps |
 
 The search's slot was cut from 6.5 us to 3.5 us since the reset's rest time constant fell below 0.2 us: the baseline is back within 20 uV before the next strobe (row strobe_return).
 
