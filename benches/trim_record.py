@@ -39,11 +39,14 @@ def read_figures(log):
 
 
 def scan_code(figures):
-    """The largest scanned code whose threshold lies below the test charge.
+    """The code that the centred search should keep, from the scan.
 
-    The search fires when the threshold lies at or below the injected
-    charge, 10 fC plus the injector's error. Returns the code and whether
-    the scanned thresholds rise with the code.
+    While it searches, the sequencer's half output holds the DAC half a
+    step low, so a trial code fires when the midpoint of its threshold
+    and its lower neighbour's lies at or below the injected charge, 10 fC
+    plus the injector's error. The largest scanned code that has a
+    scanned lower neighbour and fires is returned, with whether the
+    scanned thresholds rise with the code and how many codes were read.
     """
     injected = 10.0 + figures["inj_error_fc"]
     thresholds = {int(code): value for name, value in figures.items()
@@ -52,8 +55,9 @@ def scan_code(figures):
     thresholds[code] = figures["threshold_fc"]
     codes = sorted(thresholds)
     rising = all(thresholds[a] < thresholds[b] for a, b in zip(codes, codes[1:]))
-    below = [c for c in codes if thresholds[c] <= injected]
-    return (max(below) if below else None), rising, len(codes)
+    fires = [c for c in codes
+             if c - 1 in thresholds and (thresholds[c] + thresholds[c - 1]) / 2 <= injected]
+    return (max(fires) if fires else None), rising, len(codes)
 
 
 def last_error(log):

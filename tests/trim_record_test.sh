@@ -11,12 +11,19 @@ check() {
   if [ "$2" = 1 ]; then echo "pass: $1"; else echo "FAIL: $1"; failures=$((failures + 1)); fi
 }
 
-# a search that keeps the largest code below the test charge agrees
+# a search whose code's midpoint with the code below lies under the test
+# charge, and the next code's above it, agrees
 output=$($record "$cases/agrees")
 check "agreeing sample is read" "$([ $? -eq 0 ] && echo 1)"
 check "agreeing sample agrees" "$(grep -q '| 62 | 12.40 | 9.50 | 10.70 | 8.30 | -1.20 | 62 of 4 codes | yes |' <<< "$output" && echo 1)"
 
-# a search that kept a code above the test charge does not
+# half a step low, the search keeps the code whose threshold lies above
+# the test charge by less than half a step: 63, where 9.5 and 10.3 fC
+# have their midpoint at 9.9 fC, under the 9.95 fC injected
+output=$($record "$cases/centred")
+check "centred search keeps the code above" "$(grep -q '| 63 | 11.20 | 10.30 | 11.00 | 9.10 | -1.20 | 63 of 4 codes | yes |' <<< "$output" && echo 1)"
+
+# a search that kept a code a whole step above the test charge does not
 output=$($record "$cases/disagrees")
 check "disagreeing sample is flagged" "$(grep -q '| 63 |.*| 62 of 4 codes | NO |' <<< "$output" && echo 1)"
 

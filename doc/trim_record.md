@@ -2,7 +2,7 @@
 
 ## 1. What was run
 
-Each of the eight fixed-seed mismatch samples at tt (1.80 V) was trimmed at 27 C by the transistor-level search through the co-simulated sequencer, as in CI. Its threshold for detector pulses was then bisected with the trimmed code at 27 C, -20 C and 70 C, which gives the drift of a 27 C trim, and at the two codes on each side of the trimmed one. The search keeps the largest code whose threshold lies below the injected charge, so the code from that scan (finding R2 of the plan's review) must equal the trimmed code. The threshold before trim is the signed estimate at code 64 that the channel bench prints. All runs use the extracted amplifier core and the other blocks as schematics with wire loads.
+Each of the eight fixed-seed mismatch samples at tt (1.80 V) was trimmed at 27 C by the transistor-level search through the co-simulated sequencer, as in CI. Its threshold for detector pulses was then bisected with the trimmed code at 27 C, -20 C and 70 C, which gives the drift of a 27 C trim, and at the two codes on each side of the trimmed one. While it searches, the sequencer holds the DAC half a step low, so it keeps the largest code whose threshold, lowered by half a step (the midpoint of that code's threshold and the one below it), lies at or below the injected charge; the code from that scan (finding R2 of the plan's review, and R24) must equal the trimmed code. The threshold before trim is the signed estimate at code 64 that the channel bench prints. All runs use the extracted amplifier core and the other blocks as schematics with wire loads.
 
 ## 2. Results
 
