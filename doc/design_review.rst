@@ -48,7 +48,7 @@ the other blocks from their schematics with estimated wire loads.
        100, 127); ``make trim-record``, a transistor-level trim of each sample
        at tt, three of them under code 64, against a scan of the thresholds
        at the codes around it (the trim record).
-     - Met: the sequencer test passes, and all 8 samples at tt, three of them trimmed under code 64, agree with the scan (trim record).
+     - Met: the sequencer test passes, and all 8 samples at tt agree with the scan of the centred search (trim record, commit a004d1d).
    * - R3
      - The strobe's return step and the injector's corner spread exceed
        the trim error budget at ss.
@@ -160,7 +160,7 @@ the other blocks from their schematics with estimated wire loads.
        thresholds of the 27 C trim at -20 C and 70 C on the nominal part
        at tt; ``make drift-samples`` on every mismatch sample (the trim
        record).
-     - Met: DAC step drift 0.41% at most; the nominal part's 27 C trim reads 9.91 and 8.59 fC at -20 and 70 C, and the 8 samples 8.28 to 11.09 fC (trim record).
+     - DAC step met: drift 0.39% at most. The nominal part's 27 C trim reads 10.47 and 8.16 fC at -20 and 70 C (rows trim_cold and trim_hot); the 8 samples read 8.97 to 11.53 fC at -20 C and 7.84 to 9.91 fC at 70 C (trim record, commit a004d1d): one sample leaves the window at 70 C, from the amplifier's baseline, not the DAC; listed in ``signoff/pending``.
    * - R14
      - A series filter on the amplifier's vref pin breaks start-up and
        decorrelates vref from the DAC's tap.

@@ -65,7 +65,7 @@ The next table gives the figures of the whole signoff runs of commit 7772618 (`s
 | Sequencer bench around the model; unknown outputs after reset | 0; 0 | 0 failures; 0 unknown bits (Icarus) | |
 | Stock flow: routing violations, worst setup and hold slack, slow and fast, 5% derate | 0; 0 ns; 0 ns | 0; +4.39 ns; +0.142 ns | |
 
-Every figure not yet met is listed in `signoff/pending`. The records outside CI are `doc/crossings.md`, `doc/trim_yield.md` and `doc/trim_record.md` (drift and code scan of the mismatch samples, last made on commit cd36937, before the faster reset; not re-run on this circuit); `doc/count_rate.md` gives the analysis of the count rate; `doc/design_review.rst` holds the review's findings and the runs that cover them.
+Every figure not yet met is listed in `signoff/pending`. The records outside CI are `doc/crossings.md`, `doc/trim_yield.md` and `doc/trim_record.md` (drift and code scan of the mismatch samples, made on commit a004d1d: every search agrees with its scan, and one sample of eight reads 7.84 fC at 70 C after a 27 C trim, under the 10 +/- 2 fC window, a miss listed in `signoff/pending`); `doc/count_rate.md` gives the analysis of the count rate; `doc/design_review.rst` holds the review's findings and the runs that cover them.
 
 ## 3. Use
 

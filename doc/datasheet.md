@@ -201,7 +201,7 @@ The DAC's step is a resistor ratio times vref, so it changes by 0.39% at most fr
 |---|---|---|---|---|
 | nominal, tt | 52 | 9.61 | 10.47 | 8.16 |
 
-The largest drift from the 27 C trim is -1.45 fC, at 70 C. The trimmed code puts this part's 27 C threshold 0.39 fC below 10 fC, so at 70 C it reads 8.16 fC, 0.16 fC inside the 10 +/- 2 fC that the trim must hold (row trim_hot): the threshold falls by about 0.034 fC per kelvin, and a part trimmed at the low end of its half step has little left at 70 C. The mismatch samples' drift record (`make trim-record`, `doc/trim_record.md`) was last made on commit cd36937, before the faster reset, and was not re-run on this circuit.
+The largest drift from the 27 C trim is -1.45 fC, at 70 C. The trimmed code puts this part's 27 C threshold 0.39 fC below 10 fC, so at 70 C it reads 8.16 fC, 0.16 fC inside the 10 +/- 2 fC that the trim must hold (row trim_hot): the threshold falls by about 0.034 fC per kelvin, and a part trimmed at the low end of its half step has little left at 70 C. The mismatch samples' drift record (`make trim-record` on commit a004d1d, `doc/trim_record.md`, extracted amplifier) reads the eight samples at tt at 8.97 to 11.53 fC at -20 C and 7.84 to 9.91 fC at 70 C after their 27 C trims: one sample, tt_sample_3, leaves the window at 70 C by 0.16 fC. The threshold falls at 70 C as the amplifier's baseline rises toward vth, by up to 0.33 mV, since the output cascode loses headroom there (`doc/failures.md`, entries 39 and 47). A trim at the temperature of use does not drift: the trims at the ff corner, at 70 C, read 9.79 fC on the nominal part and 9.68 to 10.24 fC on its eight mismatch samples (section 5). The miss is listed in `signoff/pending`.
 
 The reset's rest resistance turns detector leakage into an offset of the baseline, which moves the threshold. The channel bench bisects the threshold of the trimmed nominal part at -1, 1 and 3 nA of detector leakage: it moves by -0.107 fC per nA at tt and -0.117 fC per nA at ss (row leakage_sensitivity, at most 0.25 fC per nA in magnitude; same run). The trim removes the leakage that the part has when it is trimmed; a change of leakage after trim moves the threshold by that amount, so the 2 fC window allows about 17 nA of change at ss, and the 1 fC of the stretch about 8 nA.
 

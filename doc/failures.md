@@ -189,3 +189,7 @@ The planted slip of the DAC's reference bank (6 units in place of 18, a step thr
 ## 46. Time steps too long for the amplifier's rise
 
 The threshold runs took steps of 5 ns at most, and the co-simulated search 10 ns. A step study on one mismatch sample at tt (the bisection at its trimmed code 45, schematic amplifier) read 10.51, 10.58, 10.84, 10.96 and 10.99 fC with steps of at most 20, 10, 5, 2.5 and 1 ns. The amplifier's peak for a 10.9 fC detector pulse came out 2.4% high with 5 ns steps (1.856 mV against 1.812 mV with 0.25 ns steps), and the injection's peak some 6% high against the detector pulse's in the search's 10 ns steps. So the search kept codes one step high: the mismatch run's trimmed thresholds read 9.87 to 10.84 fC, and read 9.57 to 10.58 fC once both were mended, with the extracted amplifier. Forced time points (a pulse source with a corner every 2 ns) gave the right peak at three times the run's time, since each breakpoint restarts the integration. The fix is a time-step guard: a 100 MHz sine on a dummy RC node, decaying in 17 ns from the detector pulse (benches/part.spice, benches/model_amplifier.spice) or from each rising strobe edge (benches/channel_search.spice), which the step control follows with steps near 1 ns through the amplifier's rise. The threshold runs then take steps of 20 ns elsewhere and give the 1 ns result, 10.99 fC, in 14% less time; the search takes 23% more steps. In the whole signoff run, the model's agreement with the transistors went from 0.76 to 0.32 fC, the injector error from 0.19 to 0.07 fC, and the nominal part's 27 C trim reads 8.16 fC at 70 C (row trim_hot, at least 8): the drift from the trim, -1.45 fC at 70 C, is as before, but the trim no longer sits some 0.4 fC high.
+
+## 47. A 27 C trim leaves the window at 70 C on one mismatch sample
+
+The trim record was re-run on this circuit (`make trim-record`, with its scan changed to judge the centred search). Every sample's search agrees with its scan, but the 27 C trims drift by -0.60 to -1.99 fC at 70 C, and tt_sample_3 reads 7.84 fC there, under the 10 +/- 2 fC window; at -20 C the samples read 8.97 to 11.53 fC. The nominal part at tt reads 8.16 fC at 70 C (row trim_hot, met by 0.16 fC). The three largest drifts are on the samples with the three lowest codes (44, 48 and 50), though the sample at code 51 drifts by only -0.70 fC. The DAC's distance above the baseline falls by 0.04 to 0.33 mV from 27 to 70 C (0.29 mV on tt_sample_3, about 1.7 fC at the amplifier's 0.165 mV/fC), and the rest comes from the discriminator's trip point and the gain. The baseline's rise is the mechanism of entry 39: the cascode bias is a strongly inverted diode whose voltage rises by 1.7 mV/K, so the output cascode has 0.10 V at 70 C and the loop's gain falls. Not mended here: it needs a cascode bias that follows the cascode's own threshold, with the amplifier redrawn, and a drift row on the mismatch samples in CI. It stands in signoff/pending.
