@@ -2,7 +2,7 @@
 
 ## 1. Measurement
 
-The whole `.ci/run` on a clean clone of commit 7772618, with the shared folder beside it, an empty HOME and eight cores, took 15.3 minutes of wall time and 102 minutes of CPU time on the machine of this record: `signoff run signoff/channel.toml` spent 11.9 minutes on its rows and 2.3 on its three faults. The whole signoff runs of signoff/channel.toml on the same machine, each alone, read as follows.
+The whole `.ci/run` on a clean clone of commit 7772618, with the shared folder beside it, an empty HOME and eight cores, took 15.3 minutes of wall time and 102 minutes of CPU time on the machine of this record: `signoff run signoff/channel.toml` spent 11.9 minutes on its rows and 2.3 on its three faults. A second clean-clone run, of commit 8f02e10 (the trim record's new scan and the documents on top of 7772618), took 16.0 minutes of wall time and 107 of CPU time and gave the same 447 figures. The whole signoff runs of signoff/channel.toml on the same machine, each alone, read as follows.
 
 | Commit | What changed | Wall minutes | CPU minutes |
 |---|---|---|---|
