@@ -22,20 +22,16 @@ isingle2000 0 input pulse(0 {2p*per_charge*singles}   11.8u 0.5n 0.5n 4.5n 1)
 ifirst  0 input pulse(0 {pair_charge*per_charge*pairs} {pair_at} 0.5n 0.5n 4.5n 1)
 isecond 0 input pulse(0 {pair_charge*per_charge*pairs} {pair_at+spacing} 0.5n 0.5n 4.5n 1)
 
-* Time-step guard, as in the part's fixture: a 100 MHz sine decaying in
-* 17 ns from each pulse, on a dummy node, so that the step control takes
-* steps of about 1 ns through the amplifier's rise, and 20 ns may be the
-* longest step elsewhere.
-iguard12   0 guard sin(0 {1m*singles} 100meg 0.8u  60meg)
-iguard20   0 guard sin(0 {1m*singles} 100meg 2.8u  60meg)
-iguard100  0 guard sin(0 {1m*singles} 100meg 4.8u  60meg)
-iguard200  0 guard sin(0 {1m*singles} 100meg 6.8u  60meg)
-iguard500  0 guard sin(0 {1m*singles} 100meg 8.8u  60meg)
-iguard2000 0 guard sin(0 {1m*singles} 100meg 11.8u 60meg)
-iguard_first  0 guard sin(0 {1m*pairs} 100meg {pair_at} 60meg)
-iguard_second 0 guard sin(0 {1m*pairs} 100meg {pair_at+spacing} 60meg)
-rguard_hits guard 0 1k
-cguard_hits guard 0 1p
+* time-step guards on each pulse (benches/step_guard.spice, from the
+* part's fixture)
+xguard12   step_guard at=0.8u  size={singles}
+xguard20   step_guard at=2.8u  size={singles}
+xguard100  step_guard at=4.8u  size={singles}
+xguard200  step_guard at=6.8u  size={singles}
+xguard500  step_guard at=8.8u  size={singles}
+xguard2000 step_guard at=11.8u size={singles}
+xguard_first  step_guard at={pair_at} size={pairs}
+xguard_second step_guard at={pair_at+spacing} size={pairs}
 
 * gear integration: the trapezoidal rule rings on the one-shot's logic
 .option method=gear klu
@@ -58,10 +54,11 @@ alterparam singles = 1
 alterparam pairs = 0
 reset
 
-* The guard holds the amplifier's rise, and the step control follows the
+* The guards hold the amplifier's rise, and the step control follows the
 * one-shot's logic: with 20 ns steps the counts and spacings read as with
-* 5 ns at tt and ss, but for the 200 fC pair at ss, one bisection step
-* shorter (394 against 424 ns), as the pulse's peak is no longer high.
+* 5 ns at all four corners, but for the 200 fC pair at ss, ff and
+* ss_cap_low, one bisection step shorter (394 against 424 ns at ss, 242
+* against 273 ns at ff), as the pulse's peak is no longer high.
 tran 20n 18u 0 20n
 
 let half = 0.5*v(vdd)[length(v(vdd))-1]

@@ -17,11 +17,9 @@ vsupply vdd 0 {vdd}
 cdetector input 0 {cdet}
 ileakage input 0 {ileak}
 icharge 0 input pulse(0 {-qcharge/5n} {tcharge} 0.5n 0.5n 4.5n 1)
-* time-step guard on a dummy node, as in the channel's fixture: steps of
-* about 1 ns through the amplifier's rise
-vguard guard 0 sin(0 1 100meg {tcharge} 60meg)
-rguard guard guard_c 1k
-cguard guard_c 0 1p
+* time-step guard on the detector pulse, as in the channel's fixture
+.include step_guard.spice
+xguard step_guard at={tcharge}
 
 * small-signal input for the transimpedance
 iac 0 input dc 0 ac 1

@@ -16,15 +16,13 @@ cdetector input 0 {cdet}
 ileakage input 0 {ileak}
 icharge 0 input pulse(0 {-qcharge/5n} {tcharge} 0.5n 0.5n 4.5n 1)
 
-* Time-step guard: a 100 MHz sine that decays in 17 ns from the detector
-* pulse, on a dummy node, so that the step control takes steps of about
-* 1 ns through the amplifier's rise and 20 ns may be the longest step
-* elsewhere. With 5 ns steps and no guard the peak of a 10 fC pulse came
-* out 2.4 % high and the threshold 0.15 fC low; with the guard it lies
-* within 0.05 % of a run with 0.25 ns steps.
-vguard guard 0 sin(0 1 100meg {tcharge} 60meg)
-rguard guard guard_c 1k
-cguard guard_c 0 1p
+* Time-step guard on the detector pulse. With steps of 5 ns at most and
+* no guard, the extracted amplifier's peak for 10.9 fC came out 2.4 %
+* high and the threshold 0.15 fC low (tt, mismatch sample 1); with the
+* guard and steps of 20 ns elsewhere, the peak lies within 0.05 % of a
+* run with 0.25 ns steps (doc/failures.md, entry 46).
+.include step_guard.spice
+xguard step_guard at={tcharge}
 
 * tester's injector pins, 100 Ohm source
 vinject_high inject_high_drive 0 {vinj_low+inj_step}

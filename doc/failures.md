@@ -188,7 +188,7 @@ The planted slip of the DAC's reference bank (6 units in place of 18, a step thr
 
 ## 46. Time steps too long for the amplifier's rise
 
-The threshold runs took steps of 5 ns at most, and the co-simulated search 10 ns. A step study on one mismatch sample at tt (the bisection at its trimmed code 45, schematic amplifier) read 10.51, 10.58, 10.84, 10.96 and 10.99 fC with steps of at most 20, 10, 5, 2.5 and 1 ns. The amplifier's peak for a 10.9 fC detector pulse came out 2.4% high with 5 ns steps (1.856 mV against 1.812 mV with 0.25 ns steps), and the injection's peak some 6% high against the detector pulse's in the search's 10 ns steps. So the search kept codes one step high: the mismatch run's trimmed thresholds read 9.87 to 10.84 fC, and read 9.57 to 10.58 fC once both were mended, with the extracted amplifier. Forced time points (a pulse source with a corner every 2 ns) gave the right peak at three times the run's time, since each breakpoint restarts the integration. The fix is a time-step guard: a 100 MHz sine on a dummy RC node, decaying in 17 ns from the detector pulse (benches/part.spice, benches/model_amplifier.spice) or from each rising strobe edge (benches/channel_search.spice), which the step control follows with steps near 1 ns through the amplifier's rise. The threshold runs then take steps of 20 ns elsewhere and give the 1 ns result, 10.99 fC, in 14% less time; the search takes 23% more steps. In the whole signoff run, the model's agreement with the transistors went from 0.76 to 0.32 fC, the injector error from 0.19 to 0.07 fC, and the nominal part's 27 C trim reads 8.16 fC at 70 C (row trim_hot, at least 8): the drift from the trim, -1.45 fC at 70 C, is as before, but the trim no longer sits some 0.4 fC high.
+The threshold runs took steps of 5 ns at most, and the co-simulated search 10 ns. A step study on mismatch sample 1 at tt, with the threshold deck of the channel bench from the whole signoff run of commit 33ee598 (extracted amplifier) run again in ngspice with only its longest step changed, read 10.51, 10.58, 10.84, 10.96 and 10.99 fC at the trimmed code 45 with steps of at most 20, 10, 5, 2.5 and 1 ns. The amplifier's peak for a 10.9 fC detector pulse came out 2.4% high with 5 ns steps (1.856 mV against 1.812 mV with 0.25 ns steps), and in the search deck of tt sample 8 the injection's peak came out some 6% high against the detector pulse's with 10 ns steps. So the search kept codes one step high (six of the eight samples at tt moved down by one code once it was mended), and the mismatch run's trimmed thresholds read 9.87 to 10.84 fC (commit 33ee598) where they read 9.57 to 10.58 fC now (commit 7772618), both on the extracted amplifier. Three guards were tried. Forced time points (a pulse source with a corner every 2 ns) gave the right peak at three times the run's time, since each breakpoint restarts the integration. A ringing RLC driven by the strobe gave it with about four times the third's extra steps in the search. The third stands: a 100 MHz sine decaying in 17 ns on a dummy RC node (benches/step_guard.spice, at the detector pulse; in benches/channel_search.spice, started by each rising strobe edge), which the step control follows with steps near 1 ns through the amplifier's rise. The threshold runs then take steps of 20 ns elsewhere and give the 1 ns result, 10.99 fC, in 14% less time; the search takes 23% more steps. In the whole signoff run of commit 6f7214d against that of 33ee598, the model's agreement with the transistors went from 0.76 to 0.32 fC, the injector error from 0.19 to 0.07 fC at most, and the nominal part's 27 C trim reads 8.16 fC at 70 C (row trim_hot, at least 8): the drift from the trim, -1.45 fC at 70 C, is as before, but the trim no longer sits some 0.4 fC high. The guard also moved the 2 pC peak of the model's amplifier run by 0.14% (418.59 to 417.99 mV at tt), and the model's fit, weakly bound in Rrest, moved from 7.55 to 8.0 kOhm and its rise from 7.9 to 8.4 ns.
 
 ## 47. A 27 C trim leaves the window at 70 C on one mismatch sample
 
