@@ -24,7 +24,8 @@ vstart start 0 pwl(0 0 {start_at} 0 {start_at+2n} {vdd} {start_at+0.2u} {vdd} {s
 * step control takes steps of about 1 ns through the amplifier's
 * response to each injection, whose time the sequencer sets. With steps
 * of 10 ns and no guard, the injection's peak came out some 6 % high
-* against the detector pulse's, and the search kept codes one step high.
+* against the detector pulse's (tt, mismatch sample 8), and the search
+* kept codes one step high on six of the eight samples at tt.
 bguard_edge guard_edge 0 v=v(strobe)
 cguard_edge guard_edge guard_envelope 1p
 rguard_edge guard_envelope 0 16.7k
