@@ -56,9 +56,10 @@ reset
 
 * The guards hold the amplifier's rise, and the step control follows the
 * one-shot's logic: with 20 ns steps the counts and spacings read as with
-* 5 ns at all four corners, but for the 200 fC pair at ss, ff and
-* ss_cap_low, one bisection step shorter (394 against 424 ns at ss, 242
-* against 273 ns at ff), as the pulse's peak is no longer high.
+* 5 ns at all four corners, but for one bisection step on two pairs (200
+* fC at ss_cap_low, 242 against 273 ns; 2 pC at ss, 879 against 802 ns):
+* a spacing is known to one step of its bisection, and the integration
+* decides the last one.
 tran 20n 18u 0 20n
 
 let half = 0.5*v(vdd)[length(v(vdd))-1]

@@ -100,7 +100,7 @@ the other blocks from their schematics with estimated wire loads.
      - Minor
      - Every step is timed on a clean clone.
      - The simulation-time record.
-     - Met: every step is timed; 15.3 minutes for the whole CI on a clean clone of commit 7772618 on one machine, about 40 on the slower machine of the earlier records (simulation-time record).
+     - Met: every step is timed; 15.9 minutes for the whole CI on a clean clone of commit 2855d57 on one machine, about 41 to 45 on the slower machine of the earlier records (simulation-time record).
    * - R10
      - Figures disagreed between sections of the plan.
      - Minor
@@ -222,7 +222,7 @@ the other blocks from their schematics with estimated wire loads.
      - The co-simulated search uses a 5 us slot, and the threshold runs
        share one ngspice process.
      - A timed clean-clone CI, in the simulation-time record.
-     - Open: 15.3 minutes on 8 cores for the clean-clone CI of commit 7772618 on the machine of the simulation-time record; the slower machine of the earlier records took 43.2 minutes for commit e81c6b3, over the 30-minute aim (simulation-time record).
+     - Open: 15.9 minutes on 8 cores for the clean-clone CI of commit 2855d57 on the machine of the simulation-time record; the slower machine of the earlier records took 43.2 minutes for commit e81c6b3, over the 30-minute aim (simulation-time record).
    * - R22
      - One code step is worth 0.8 to 1.1 fC near 10 fC, and the search's
        error is one-sided.
@@ -245,9 +245,9 @@ the other blocks from their schematics with estimated wire loads.
        ``pair_resolution_200fc`` (at most 500 ns, goal 250 ns), stretch
        row ``pair_resolution_2000fc``, one hit for each single pulse from
        12 fC to 2 pC and none for no charge.
-     - Met, extracted: 121 to 182 ns for 20 fC pairs, 242 to 394 ns for
-       200 fC pairs, 648 to 802 ns for 2 pC pairs; the 250 ns goal is
-       missed at tt and ss for 200 fC pairs (signoff/pending).
+     - Met, extracted: 121 to 182 ns for 20 fC pairs, 242 to 424 ns for
+       200 fC pairs, 648 to 879 ns for 2 pC pairs; the 250 ns goal is
+       missed at tt, ss and ff for 200 fC pairs (signoff/pending).
    * - R24
      - The search keeps the largest code under the test charge, so the
        trimmed threshold is one-sided and misses the 1 fC stretch.

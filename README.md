@@ -25,7 +25,7 @@ The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subc
 
 ## 2. Results
 
-The next table gives the figures of the whole signoff runs of commit 7772618 (`signoff run signoff/channel.toml` and `signoff run signoff/csa.toml`). One run of `make test` on a clean clone of that commit, with the shared folder beside it and an empty HOME, took 15.3 minutes on 8 cores of this machine and gave the same figures: `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN for one goal only, listed in `signoff/pending` (two 200 fC pulses resolved at 250 ns at tt and ss), with every row met. Machines of this kind differ up to three times in speed: the same CI took 43.2 minutes on a slower one for commit e81c6b3, which is over the project's aim of 30 minutes (doc/simulation-time.md). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
+The next table gives the figures of one run of `make test` on a clean clone of commit 2855d57 with the shared folder beside it and an empty HOME, which took 15.9 minutes on 8 cores of this machine: `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN for one goal only, listed in `signoff/pending` (two 200 fC pulses resolved at 250 ns at tt, ss and ff), with every row met. Machines of this kind differ up to three times in speed: the same CI took 43.2 minutes on a slower one for commit e81c6b3, which is over the project's aim of 30 minutes (doc/simulation-time.md). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|
@@ -51,8 +51,8 @@ The next table gives the figures of the whole signoff runs of commit 7772618 (`s
 | Power at rest | 360 uW | 343 uW | tt |
 | Hits for one pulse of 12, 20, 100, 200, 500 fC and 2 pC; for none | exactly 1; 0 | 1; 0 | tt, ss, ff, ss_cap_low |
 | Two 20 fC pulses resolved (own row; goal 250 ns) | 500 ns | 121 to 182 ns | tt, ss, ff, ss_cap_low |
-| Two 200 fC pulses resolved (own row; goal 250 ns) | 500 ns | 242 to 394 ns | tt, ss, ff, ss_cap_low |
-| Two 2 pC pulses resolved (reported) | | 648 to 802 ns | tt, ss, ff, ss_cap_low |
+| Two 200 fC pulses resolved (own row; goal 250 ns) | 500 ns | 242 to 424 ns | tt, ss, ff, ss_cap_low |
+| Two 2 pC pulses resolved (reported) | | 648 to 879 ns | tt, ss, ff, ss_cap_low |
 | Hits for supply steps of +/-20, +/-50, +/-100 mV, 1 ns edges, no charge (own row at 50 mV) | 0 | 0 | tt, ss, ff, ss_cap_low |
 | Smallest supply step that fires (goal 100 mV) | | 181 mV or more | tt, ss, ff, ss_cap_low |
 | DAC step drift, -20 and 70 C against 27 C (own row) | 2% | 0.39% or less | tt, ss, ff |

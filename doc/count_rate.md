@@ -23,19 +23,19 @@ Route (a) was chosen. Route (b) would have needed the faster reset anyway, to ke
 
 ## 3. Predicted and measured
 
-The reset now carries a 0.9 uA replica and Mrst is three replicas wide. The model bench fits the model's equations to the extracted amplifier's peaks at tt: Cf 4.54 pF, R_rest 7.6 kOhm, I_sat 2.66 uA, rise 7.9 ns (model bench at tt in the whole signoff run of commit af1a154). With a 9 fC threshold and the discriminator's release and re-arm from its block run (33 ns and 18 ns), they predict the spacings in the next table; the measured ones come from the hit-count bench on the extracted amplifier (bisection of the spacing, five halvings, in the whole signoff run of commit 7772618, with the time-step guards of the failures record, entry 46; its model fit reads R_rest 8.0 kOhm and rise 8.4 ns, the rest as above).
+The reset now carries a 0.9 uA replica and Mrst is three replicas wide. The model bench fits the model's equations to the extracted amplifier's peaks at tt: Cf 4.54 pF, R_rest 7.6 kOhm, I_sat 2.66 uA, rise 7.9 ns (model bench at tt in the whole signoff run of commit af1a154). With a 9 fC threshold and the discriminator's release and re-arm from its block run (33 ns and 18 ns), they predict the spacings in the next table; the measured ones come from the hit-count bench on the extracted amplifier (bisection of the spacing, five halvings, in the whole signoff run of the clean-clone CI of commit 2855d57, with the time-step guards of the failures record, entry 46; its model fit reads R_rest 8.0 kOhm and rise 8.4 ns, the rest as above).
 
 | Pair | Predicted time over threshold (ns) | Predicted spacing (ns) | Measured spacing, tt (ns) | Measured, all corners (ns) |
 |---|---|---|---|---|
 | 20 fC | 46 | 97 | 151 | 121 to 182 |
-| 200 fC | 152 | 203 | 333 | 242 to 394 |
-| 2 pC | 826 | 877 | 725 | 648 to 802 |
+| 200 fC | 152 | 203 | 333 | 242 to 424 |
+| 2 pC | 826 | 877 | 725 | 648 to 879 |
 
 The 200 fC spacing is longer than predicted: a pulse twenty times over threshold drives the discriminator's stages far into saturation, and its release takes longer than the 33 ns measured with a pulse twice over threshold. The 2 pC spacing is shorter than predicted: the model's reset law, one saturating exponential fitted to the amplifier's peaks, is not fitted to the end of a saturated discharge, where the transistors come down faster.
 
 The leakage shift is predicted at the ratio of the rest resistances, 0.97 fC per nA divided by about ten, so about 0.1 fC per nA at tt; the channel bench measures -0.107 fC per nA at tt and -0.117 at ss (extracted), against at most 0.25.
 
-At 10^6 counts a second, a paralyzable dead time of 0.33 us records exp(-0.33) = 72% of 200 fC counts, against about 5% for the built channel's 3 us; the goal of 250 ns (78%) is met at ff and ss_cap_low (242 ns) and missed at tt (333 ns) and ss (394 ns), and its miss is listed in signoff/pending.
+At 10^6 counts a second, a paralyzable dead time of 0.33 us records exp(-0.33) = 72% of 200 fC counts, against about 5% for the built channel's 3 us; the goal of 250 ns (78%) is met at ss_cap_low (242 ns) and missed at tt (333 ns), ss (424 ns) and ff (273 ns), and its miss is listed in signoff/pending.
 
 ## 4. What it cost
 

@@ -2,7 +2,7 @@
 
 ## 1. Measurement
 
-The whole `.ci/run` on a clean clone of commit 7772618, with the shared folder beside it, an empty HOME and eight cores, took 15.3 minutes of wall time and 102 minutes of CPU time on the machine of this record: `signoff run signoff/channel.toml` spent 11.9 minutes on its rows and 2.3 on its three faults. A second clean-clone run, of commit 8f02e10 (the trim record's new scan and the documents on top of 7772618), took 16.0 minutes of wall time and 107 of CPU time and gave the same 447 figures. The whole signoff runs of signoff/channel.toml on the same machine, each alone, read as follows.
+The whole `.ci/run` on a clean clone of commit 2855d57, with the shared folder beside it, an empty HOME and eight cores, took 15.9 minutes of wall time and 105 minutes of CPU time on the machine of this record: `signoff run signoff/channel.toml` spent 12.1 minutes on its rows and 2.7 on its three faults. Earlier clean-clone runs on the same machine took 15.3 minutes (102 of CPU) for commit 7772618 and 16.0 minutes (107) for commit 8f02e10; commit 2855d57 gave their 447 figures but for three pair spacings, each one bisection step apart (the hit-count bench's guards became one subcircuit). The whole signoff runs of signoff/channel.toml on the same machine, each alone, read as follows.
 
 | Commit | What changed | Wall minutes | CPU minutes |
 |---|---|---|---|
@@ -10,7 +10,7 @@ The whole `.ci/run` on a clean clone of commit 7772618, with the shared folder b
 | 6f7214d | time-step guards on the detector pulse and each strobe (failures record, entry 46); threshold runs at 20 ns steps; the model's yield and vote side by side | 17.7 | 122.5 |
 | 7772618 | hit-count, recovery, start-up and linearity benches with guards and 20 ns steps | 16.2 | 112.8 |
 
-Machines of this kind differ up to three times in speed. The machine of the earlier records took 43.2 minutes of wall time and 283 minutes of CPU time for the whole CI of commit e81c6b3, and 43.1 and 263 for commit af1a154 (with `make crossings` and `make trim-yield` beside it), about 2.6 to 2.8 times this machine's CPU time for like benches; the clean-clone run of commit 7772618 would take about 40 to 43 minutes there. That is over the project's aim of 30 minutes, and within CI's limit of 120. The guards cost CPU time in the co-simulated search (23% more steps) and save it in the threshold runs and the four benches with fixed pulse times; what they buy is accuracy: with 5 and 10 ns steps the thresholds read 0.15 fC low and the search kept codes one step high. No row, sample or gate is dropped to save time.
+Machines of this kind differ up to three times in speed. The machine of the earlier records took 43.2 minutes of wall time and 283 minutes of CPU time for the whole CI of commit e81c6b3, and 43.1 and 263 for commit af1a154 (with `make crossings` and `make trim-yield` beside it), about 2.6 to 2.8 times this machine's CPU time for like benches; the clean-clone run of commit 2855d57 would take about 41 to 45 minutes there. That is over the project's aim of 30 minutes, and within CI's limit of 120. The guards cost CPU time in the co-simulated search (23% more steps) and save it in the threshold runs and the four benches with fixed pulse times; what they buy is accuracy: with 5 and 10 ns steps the thresholds read 0.15 fC low and the search kept codes one step high. No row, sample or gate is dropped to save time.
 
 ## 2. New and lengthened benches
 
@@ -22,11 +22,11 @@ The next table gives the CPU minutes of each bench that the redesign added or le
 | supply | trim code; six steps of 2.5 us; the smallest firing step by four halvings for each sign | 1.1 to 1.5 in the whole signoff run of commit 7772618; 2.6 at tt with five halvings (commit e81c6b3) |
 | startup | trim code; 64 us from a supply ramp | 0.6 at tt and ss (commit 7772618, 20 ns steps); 3.3 at ss with 5 ns steps (commit e81c6b3) |
 | channel, nominal part at tt or ss | capacitor reference, co-simulated search (3.5 us slots), thresholds, the drift of the 27 C trim, two leakage bisections and a trim from the supply ramp | 4.3 (ss) and 5.0 (tt) in the whole signoff run of commit 7772618; 9.3 at ss with 6.5 us slots (commit e81c6b3) |
-| channel, mismatch sample | capacitor reference, search, two bisections of 7 runs | 1.7 to 2.4 in the whole signoff run of commit 7772618, of which the search is about 60% |
+| channel, mismatch sample | capacitor reference, search, two bisections of 7 runs | 1.7 to 2.4 in the whole signoff run of commit 7772618; the search takes about 60% of it (file times of the run folders of commit 33ee598 and of a tt run of 6f7214d) |
 | model | block runs, a discriminator table of 7 points of 8 runs, five channel bisections of 9 runs, the model, 200 virtual channels and the vote on 64 | 4.4 minutes of wall time in the whole signoff run of commit 7772618, its block runs eight at a time; 28.6 CPU minutes at e81c6b3 |
 | bias | the bias cell alone: operating points, supply steps, noise | under 0.1 |
-| recovery | trim code added before its two transients of 56 us | 0.8 to 0.9 at tt and ss (commit 7772618, guards and 20 ns steps); about 3 with 5 ns steps |
-| linearity | nine pulses from 10 fC to 2 pC, 3 us each | 0.6 to 0.7 at tt, ss and ss_cap_low (commit 7772618, guard and 20 ns steps); 1.2 to 2.8 with 2 ns steps |
+| recovery | trim code added before its two transients of 56 us | 0.8 to 0.9 at tt and ss (commit 7772618, guards and 20 ns steps); 1.7 to 1.9 with 5 ns steps in the whole signoff run of commit 33ee598; about 3 on the slower machine |
+| linearity | nine pulses from 10 fC to 2 pC, 3 us each | 0.6 to 0.7 at tt, ss and ss_cap_low (commit 7772618, guard and 20 ns steps); 1.2 to 2.8 with 2 ns steps in the whole signoff run of commit 33ee598 |
 
 The search's slot was cut from 6.5 us to 3.5 us since the reset's rest time constant fell below 0.2 us: the baseline is back within 20 uV before the next strobe (row strobe_return).
 
