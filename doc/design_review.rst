@@ -369,5 +369,6 @@ the other blocks from their schematics with estimated wire loads.
        3.3 mV per volt.
      - Supply bench at every corner: row ``supply_step_hits`` (no hit for
        +/-50 mV), stretch row ``supply_fire_step`` with a goal of 100 mV.
-     - Met, extracted: no hit for +/-20, +/-50 and +/-100 mV; the
-       smallest step that fires is 181 to 269 mV.
+     - Met, extracted, with the code, half and strobe pins held: no hit
+       for +/-20, +/-50 and +/-100 mV; the smallest step that fires is
+       181 to 269 mV.

@@ -39,7 +39,7 @@ The next table gives the figures of one run of `make test` on a clean clone of c
 | Threshold at code 64 before trim, signed (reported) | | 17.9 to 26.2 fC nominal | tt, ss, ff, ss_cap_low |
 | Codes between the trimmed code and each end of the range (reported) | | 42 or more below, 58 or more above | mismatch samples |
 | Injector error measured as charge (own goal) | 0.5 fC | 0.025 to 0.067 fC | tt, ss, ff, ss_cap_low |
-| Integral error of charge gain, 10 fC to 2 pC | 2% of the 2 pC output | 1.26% (1.17% with low MIM) | ss, ss_cap_low |
+| Integral error of charge gain from the least-squares line through the peaks, 10 fC to 2 pC | 2% of the 2 pC output | 1.26% (1.17% with low MIM) | ss, ss_cap_low |
 | ENC, estimate from .noise, 1 kHz to 1 MHz, 5 pF | 1500 e rms | 582 to 806 e rms | tt, ss, ff, ss_cap_low |
 | ENC within 900 e (stretch) | 900 e rms | met: 806 e rms at ss | tt, ss, ff, ss_cap_low |
 | ENC at out minus vth, the discriminator's input (reported) | | 965 to 1378 e rms | tt, ss, ff, ss_cap_low |
@@ -53,8 +53,8 @@ The next table gives the figures of one run of `make test` on a clean clone of c
 | Two 20 fC pulses resolved (own row; goal 250 ns) | 500 ns | 121 to 182 ns | tt, ss, ff, ss_cap_low |
 | Two 200 fC pulses resolved (own row; goal 250 ns) | 500 ns | 242 to 424 ns | tt, ss, ff, ss_cap_low |
 | Two 2 pC pulses resolved (reported) | | 648 to 879 ns | tt, ss, ff, ss_cap_low |
-| Hits for supply steps of +/-20, +/-50, +/-100 mV, 1 ns edges, no charge (own row at 50 mV) | 0 | 0 | tt, ss, ff, ss_cap_low |
-| Smallest supply step that fires (goal 100 mV) | | 181 mV or more | tt, ss, ff, ss_cap_low |
+| Hits for supply steps of +/-20, +/-50, +/-100 mV, 1 ns edges, no charge, code, half and strobe pins held (own row at 50 mV) | 0 | 0 | tt, ss, ff, ss_cap_low |
+| Smallest supply step that fires, code, half and strobe pins held (goal 100 mV) | | 181 mV or more | tt, ss, ff, ss_cap_low |
 | DAC step drift, -20 and 70 C against 27 C (own row) | 2% | 0.39% or less | tt, ss, ff |
 | DAC half step while the sequencer searches (own rows) | 0.4 to 0.6 step | 0.4996 to 0.5005 step | tt, ss, ff, ss_cap_low, mismatch samples |
 | Smallest DAC step over codes 32 to 127 (own row) | above 0 | 173 uV or more | mismatch samples |
