@@ -25,7 +25,7 @@ The leaf cells are xschem schematics in `xschem/`, the channel is the SPICE subc
 
 ## 2. Results
 
-The next table gives the figures of one run of `make test` on a clean clone of commit 2855d57 with the shared folder beside it and an empty HOME, which took 15.9 minutes on 8 cores of this machine: `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN for one goal only, listed in `signoff/pending` (two 200 fC pulses resolved at 250 ns at tt, ss and ff), with every row met. Machines of this kind differ up to three times in speed: the same CI took 43.2 minutes on a slower one for commit e81c6b3, which is over the project's aim of 30 minutes (doc/simulation-time.md). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
+The next table gives the figures of one run of `make test` on a clean clone of commit 2855d57 with the shared folder beside it and an empty HOME, which took 15.9 minutes on 8 cores of this machine: `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN for one goal only, listed in `signoff/pending` (two 200 fC pulses resolved at 250 ns at tt, ss and ff), with every row met. Machines of this kind differ up to three times in speed: the clean-clone CI of commit 89f9f2f, which changed documents alone, took 16.7 minutes here, and the same CI took 43.2 minutes on a slower one for commit e81c6b3, which is over the project's aim of 30 minutes (doc/simulation-time.md). Every channel figure comes from the extracted amplifier core with the other blocks as schematics carrying estimated wire loads, unless the table says otherwise; figures marked model come from the real-number model with its parameters from the block runs of the same run. The corners are tt (1.80 V, 27 C), ss (1.71 V, -20 C, resistors and MIM high), ff (1.89 V, 70 C, resistors and MIM low) and the crossing ss_cap_low (1.71 V, -20 C, resistors and MIM low); the mismatch run has 8 fixed-seed samples at tt, ss and ff. The ENC is an estimate from .noise. The datasheet `doc/datasheet.md` gives every row at every corner.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|

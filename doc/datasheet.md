@@ -174,7 +174,7 @@ A tester trims each channel at the corner at which it is measured, as follows.
 
 1. Measure the capacitance of cinj_ref with a 100 kHz meter. The injection capacitor is one unit of the same MIM array, so its capacitance is a twentieth of the reading.
 2. Set inject_low to 0.6 V and inject_high to 0.6 V plus 10 fC over that capacitance, through drivers of 100 ohm or less.
-3. Ramp the supply up in 10 us (the ramp of the start-up bench and of row trim_from_ramp), hold rst_n low until 1 us after the supply is up, then pulse start. After a slower ramp (1 ms) the bias is still settling, and a trim started 1 us after the supply is up fails: once the bias has settled, its threshold lies outside 10 +/- 2 fC. On such a ramp the gate of the vref feed leaves its start-up short before the supply is up, and its long-channel filter relaxes over milliseconds, so the search runs on a DAC step that is still too small. The sequencer first waits for a settled channel: level low for a whole slot (10 us) at its first trial code, or 1000 cycles (50 us) at most, twice the longest time after the supply ramp until level stays low that the start-up bench reads (25.1 us at ss; section 11). It then sets the code's bits from bit 6 down. While busy, its half output holds the DAC half a step lower (0.4996 to 0.5005 of a step, rows dac_half_low and dac_half_high). For each bit it injects the test charge seven times, one strobe per 10 us slot, and keeps the bit set if at least four of the seven injections fire. An injection fires when level is already high as the strobe rises, or when a hit arrives within the strobe's high time plus the synchroniser's latency. The search takes 49 slots, about 0.5 ms, after the wait.
+3. Ramp the supply up in 10 us (the ramp of the start-up bench and of row trim_from_ramp), hold rst_n low until 1 us after the supply is up, then pulse start. After a slower ramp (1 ms) the bias is still settling, and a trim started 1 us after the supply is up fails: once the bias has settled, its threshold lies outside 10 +/- 2 fC (co-simulated trim of the whole channel with the extracted amplifier, at tt and at 1.71 V, -20 C with slow NMOS and fast PMOS; no bench in CI runs a 1 ms ramp). On such a ramp the gate of the vref feed leaves its start-up short before the supply is up, and its long-channel filter relaxes over milliseconds, so the search runs on a DAC step that is still too small. The sequencer first waits for a settled channel: level low for a whole slot (10 us) at its first trial code, or 1000 cycles (50 us) at most, twice the longest time after the supply ramp until level stays low that the start-up bench reads (25.1 us at ss; section 11). It then sets the code's bits from bit 6 down. While busy, its half output holds the DAC half a step lower (0.4996 to 0.5005 of a step, rows dac_half_low and dac_half_high). For each bit it injects the test charge seven times, one strobe per 10 us slot, and keeps the bit set if at least four of the seven injections fire. An injection fires when level is already high as the strobe rises, or when a hit arrives within the strobe's high time plus the synchroniser's latency. The search takes 49 slots, about 0.5 ms, after the wait.
 4. When done rises, read result[6:0] and write it to the trim pins. With busy low, the sequencer passes trim[6:0] to the DAC, and half is low.
 
 Because the search runs half a step low, it keeps the largest code whose threshold half a step lower lies below the test charge, so the trimmed threshold lies within about half a step of 10 fC. Near 10 fC one step is worth 1.00 to 1.13 fC of threshold at the four corners (row step_near_threshold), and the 24 mismatch samples trim to 9.57 to 10.58 fC (stretch row trim_mismatch_stretch, 9 to 11 fC; channel bench in the whole signoff run of commit 2855d57). The trimmed codes lie 42 codes or more above code 0 and 58 or more below code 127.
@@ -220,7 +220,7 @@ At 10^6 counts a second a paralyzable dead time T records exp(-10^6 T) of the co
 
 ## 10. Supply steps
 
-vref is made from a vref-over-R generator through degenerated slices with a filtered gate, so it follows the supply by 2.0 to 2.6 mV per volt (bias bench, tt, ss and ff). The figures of this section hold with the code, half and strobe pins held at their levels: the supply bench drives them from fixed sources at 0 V or the nominal supply through the drivers' 1 kOhm, so they do not follow the step. With no charge, the threshold where a trim sets it and those pins held, steps of the supply of +/-20, +/-50 and +/-100 mV with 1 ns edges give no hit at any corner (row supply_step_hits for +/-50 mV; supply bench). The smallest step that fires is 181 mV at ff, 203 mV at ss, 247 mV at tt and 269 mV at ss_cap_low for rising steps; falling steps fire only at -291 mV at tt, and not at -400 mV at the other corners (goal at least 100 mV). With those pins driven from the stepped supply, a -100 mV step fires at ss.
+vref is made from a vref-over-R generator through degenerated slices with a filtered gate, so it follows the supply by 2.0 to 2.6 mV per volt (bias bench, tt, ss and ff). The figures of this section hold with the code, half and strobe pins held at their levels: the supply bench drives them from fixed sources at 0 V or the nominal supply through the drivers' 1 kOhm, so they do not follow the step. With no charge, the threshold where a trim sets it and those pins held, steps of the supply of +/-20, +/-50 and +/-100 mV with 1 ns edges give no hit at any corner (row supply_step_hits for +/-50 mV; supply bench). The smallest step that fires is 181 mV at ff, 203 mV at ss, 247 mV at tt and 269 mV at ss_cap_low for rising steps; falling steps fire only at -291 mV at tt, and not at -400 mV at the other corners (goal at least 100 mV). With those pins driven from the stepped supply, a -100 mV step fires at ss (code 50, the pins driven by buffer cells of the kit's standard-cell library on the stepped supply, whole channel with the extracted amplifier; no bench in CI drives the pins this way).
 
 ## 11. Start-up
 

@@ -2,6 +2,8 @@
 
 ## 1. Measurement
 
+The latest whole `.ci/run` on a clean clone, of commit 89f9f2f (documents changed alone since commit 2855d57), with the shared folder beside it, an empty HOME and eight cores, took 16.7 minutes of wall time and 113 minutes of CPU time on the machine of this record; `signoff run signoff/channel.toml` spent 13.3 minutes on its rows and 2.3 on its three faults, and both configurations ended as for commit 2855d57. On a machine three times slower that would be about 50 minutes, over the aim of 30 and within CI's limit of 120.
+
 The whole `.ci/run` on a clean clone of commit 2855d57, with the shared folder beside it, an empty HOME and eight cores, took 15.9 minutes of wall time and 105 minutes of CPU time on the machine of this record: `signoff run signoff/channel.toml` spent 12.1 minutes on its rows and 2.7 on its three faults. Earlier clean-clone runs on the same machine took 15.3 minutes (102 of CPU) for commit 7772618 and 16.0 minutes (107) for commit 8f02e10; commit 2855d57 gave their 447 figures but for three pair spacings, each one bisection step apart (the hit-count bench's guards became one subcircuit). The whole signoff runs of signoff/channel.toml on the same machine, each alone, read as follows.
 
 | Commit | What changed | Wall minutes | CPU minutes |
